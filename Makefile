@@ -1,0 +1,52 @@
+# tolfield-readout build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := tia trim_dac inject bias demod sar_dac comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG   := signoff/readout.toml
+
+.PHONY: all build netlists rtl test sim check signoff pending clean
+
+all: build
+
+build: netlists rtl
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf schematic as a subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o ../build/xschem -N $*.spice $*.sch >/dev/null
+	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+# Compile the controller for d_cosim
+rtl: build/rtl/readout_ctrl.vvp
+
+build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+test: build
+	tclsh tests/run.tcl
+
+# Convert +6.4 and -6.4 kV/m on the whole channel at typical
+sim: build
+	signoff sim $(CONFIG) field --corner tt
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Print the pending list whatever the verdict, then pass the verdict on
+check: build test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

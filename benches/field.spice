@@ -1,0 +1,66 @@
+* field conversion
+.param vdd=1.8
+.param vcm=0.6 vref=0.6
+.param field=6400 gap=2u
+.param vf={field * gap}
+.param vinj_step=0 test=0
+.param tclk=520.8333n
+.param trst={20 * tclk}
+.param tdemod={trst + 25.5 * tclk}
+.param tperiod={128 * tclk}
+.param tswap={tdemod + tperiod + tclk}
+.csparam field={field}
+.csparam tperiod={tperiod}
+
+.include benches/channel.spice
+
+.control
+save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vdd) v(xdut.outp) v(xdut.outn) v(xdut.heldp) v(xdut.heldn) v(demod)
+tran 20n 168u 0 50n
+
+* Read the two codes at the VALID pulses
+let code = vector(2)
+let k = 0
+while k < 2
+  let pulse = k + 1
+  let w = 0
+  let bit = 0
+  foreach node d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+    meas tran level find v($node) when v(valid)=0.9 rise=$&pulse
+    if level > 0.9
+      if bit = 9
+        let w = w - 512
+      else
+        let w = w + 2^bit
+      end
+    end
+    let bit = bit + 1
+  end
+  let code[k] = w
+  let k = k + 1
+end
+let code_pos = code[0]
+let code_neg = code[1]
+echo "code_pos = $&code_pos"
+echo "code_neg = $&code_neg"
+
+* Gain error against 256 codes at 6.4 kV/m
+let expected = field / 25
+let gain_err = abs((code[0] - code[1]) / 2 / expected - 1) * 100
+echo "gain_err_pct = $&gain_err"
+
+* Supply current over the second period, and DC at the demodulator input
+meas tran t_start when v(demod)=0.9 rise=2
+let t_stop = t_start + tperiod
+meas tran idd_avg avg i(vdd) from=$&t_start to=$&t_stop
+let idd = -idd_avg * 1000
+echo "idd_ma = $&idd"
+let diff = v(xdut.outp) - v(xdut.outn)
+meas tran diff_avg avg diff from=$&t_start to=$&t_stop
+let dc_diff = abs(diff_avg) * 1000
+echo "dc_diff_mv = $&dc_diff"
+meas tran diff_pp pp diff from=$&t_start to=$&t_stop
+let swing = diff_pp * 1000
+echo "swing_mv = $&swing"
+.endc
+.end

@@ -1,0 +1,115 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and its fix.
+
+Controller clocked twice per CLK edge
+-------------------------------------
+
+In the first run of the controller through d_cosim, every register advanced twice per CLK period:
+S2 followed S1 after one CLK instead of two, and the DEMOD synchroniser lost both of its stages.
+The analog-to-digital bridges had separate low and high thresholds (0.5 V and 1.3 V), so each edge
+passed through the unknown state, and Icarus takes both 0 to X and X to 1 as a rising edge. The
+bridges now have one threshold at half the supply (in_low = in_high = 0.9 V), and the sequence
+matches the Icarus bench edge for edge.
+
+Channel gain read 40% high with a ddt() shutter
+-----------------------------------------------
+
+The first whole-channel run at typical converted +6.4 kV/m to 377 codes instead of about 256, while
+each sense amplifier alone gave the expected 12.8 mV peak. With a 1.92 MHz clock added to the
+amplifier bench alone, its output grew by the same 40%. The bench's shutter drove its modulated
+current as ddt() of C(t) times the plate voltage in a B source, and ngspice's ddt() loses charge at
+every breakpoint that the clocks force. The shutter now splits the current into cm m'(t) v plus
+m(t) times the current of a real capacitor across a copy of v, which the simulator integrates
+itself. The amplifier's output is then the same with and without the clock.
+
+Differential DC stored by the amplifier reset
+---------------------------------------------
+
+Releasing the amplifiers' reset at an arbitrary point of the shutter cycle leaves each side's
+momentary modulated charge on its Cf, so the two outputs sat up to 25 mV apart at full field, past
+the 10 mV allowed at the demodulator input. The controller now holds the amplifiers in reset until
+the next synchronised DEMOD edge, where both plates are at C0. The field run at typical then shows
+3.3 mV of differential DC.
+
+Input pairs of pfet_01v8 have no headroom at VCM
+------------------------------------------------
+
+A pfet_01v8 of 1 um or longer needs a gate-source voltage of 1.02 V at typical and 1.2 V at the
+slow, cold corner. With the inputs at 0.6 V that leaves no room for a tail at 1.7 V. The sense
+amplifier's input pair and the trim replica, and the demodulator amplifier's input pair, are
+pfet_01v8_lvt, which need 0.48 V and 0.69 V. The replica is the same device as the pair, so the
+trim still tracks.
+
+Sense amplifier flicker noise
+-----------------------------
+
+The first sizing read 200 nV/rtHz at 15 kHz. Flicker of the small nfet mirror loads dominated. The
+loads are now W = 40 um, L = 20 um, with the bias nfets at 4/16 and the pfet mirror units at 20/4,
+which gives 28 nV/rtHz at typical.
+
+Trim bias too slow to settle after power-up
+-------------------------------------------
+
+The trim unit bias is filtered with a time constant of about 0.3 ms, and at the fast, hot corner it
+had not settled 2 ms after the supply came up. An nfet driven by RST now shorts the filter resistor
+while the amplifiers are in reset. The startup bench holds reset for 100 us after the supply and
+VREF ramps, with TRIMP = 127 and TRIMN = 0, and settles at every corner.
+
+DC path corner set by the reset switch
+--------------------------------------
+
+dcpath read 54 Hz at the fast, hot corner. The pseudo-resistor was not the cause. The zero-bias
+drain junction of the reset switch on the sense node was. The switch is now 1 um wide, which gives
+35 Hz. The planted fault wide_reset_switch undoes this.
+
+Reset loop margin
+-----------------
+
+With the narrower reset switch the reset follower's margin fell to 41 degrees at the fast, hot
+corner. The resistor in series with the Miller capacitor was raised to about 10.5 kohm, which gives
+57 to 67 degrees.
+
+Long nfets rejected at -40 C
+----------------------------
+
+An nfet_01v8 of W = 0.42 um and L = 20 um stops the simulation at the slow corner at -40 C, because
+a model parameter check fails. The filter nfets use L = 16 um.
+
+Demodulator latched at the slow, cold corner
+--------------------------------------------
+
+At ss_cold the demodulator's operating point latched with both outputs at VDD, because in dump the
+input pair closes a positive common-mode loop. Two thirds of the folding current are now under the
+common-mode loop's control, so the stage can pull the outputs back down.
+
+Demodulator offset left after the dump
+--------------------------------------
+
+With a plain dump, the chopped amplifier's offset still appeared once at the output (2 mV of offset
+gave 2.1 mV). The dump now stores the offset on Ci, with the amplifier in unity gain and Ci between
+VCM and the output. This relies on the ADC sampling in one CHOP state and the dump running in the
+other, which is the controller's order. With a planted 2 mV offset the output moves by 0.25 mV.
+
+Held output lost through switch leakage
+---------------------------------------
+
+At ff_hot the held output lost 0.22 mV during the ADC's sampling kick through lvt switches leaking
+between the summing nodes. Those switches are now regular nfets with L = 0.3 um.
+
+Comparator decided against the input
+------------------------------------
+
+A NAND latch wired directly on the StrongARM's output nodes loaded them differently in its two
+states, and a 1 mV input could be decided the wrong way. Inverters now buffer the StrongARM's nodes
+into a NOR latch. A strong tail with a regular-Vt pair decided within the clock edge at 0.9 V common
+mode and took 34 ns at the slow, cold corner, so the tail is now 1 um by 1 um, the pair is lvt, and
+a 34 fF MIM on each X node sets the noise.
+
+Comparator latch at power-up
+----------------------------
+
+The operating point leaves the comparator's output latch half-set, and the first decision after
+power-up can be wrong. The controller clocks the comparator while in reset and while the ADC samples,
+which clears the latch before each conversion.

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work, and the faults below were fixed in it. Each row names the
+failing case, its severity, the fix, and the bench or run that covers it. Rows R11 to R13 come from a
+second reading of the plan and are checked against the circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cf built from 10 fF MIM units moves by +22.6% at the fast, low-capacitance corner, because
+       the edge term of a small unit dominates, and the field gain leaves its 20% window.
+     - blocks
+     - Cf and Cinj share a 50 fF unit (Cf is two units, Cinj one), so the field gain moves by
+       +16.8% and -13.6%.
+     - field bench at every corner (row field_corners)
+   * - R2
+     - A trim step window of 0.095 to 0.19 mV cannot reach 6 mV in 63 steps at its low end and
+       leaves no room at the MSB carry at its high end.
+     - blocks
+     - Step held within 0.105 to 0.15 mV at every corner and sample, with thermometer MSBs.
+     - trimsweep with mismatch samples (rows trim_reach_pos, trim_reach_neg, trim_step_max,
+       trim_monotonic)
+   * - R3
+     - A gm replica of a tenth of the input pair has an offset comparable to V_unit, so the step
+       spreads over samples, and its noise reaches the input at large trims.
+     - blocks
+     - Replica at least 1/7 of the pair at the same current density, V_unit about 20 mV, unit bias
+       filtered below 15 kHz.
+     - trimsweep samples, noise bench at codes 0, 64 and 127
+   * - R4
+     - The offset-over-temperature budget left out the 27 C residual and failed for a sample trimmed
+       near the end of its range.
+     - blocks for large offsets
+     - Trim tracking error held to 2%. The trim bench also records a case with 5 mV in series with
+       one input.
+     - trim bench (offset_temp_uv, offset_temp_large_uv recorded)
+   * - R5
+     - An injection scale taken from a 2/pi average reads 12% high against the sampled slots.
+     - costs margin
+     - Scale taken from the 13 sampled slots (sine sum about 9.76 a half), so 2 fC gives about 266
+       codes.
+     - field bench (field_tt), inject bench (gain rows)
+   * - R6
+     - A 60 dB demodulator amplifier leaks about 1% of the held charge over 26 transfers and turns
+       input DC into codes.
+     - costs margin
+     - Amplifier gain of 75 dB or more over +-0.35 V a side, input DC within 10 mV, ADC top-plate
+       parasitics within 3%.
+     - intloop bench, inject bench at every corner
+   * - R7
+     - In reset each amplifier follows its own 5.5 pF plate and the loop had no margin.
+     - costs margin
+     - Reset loop compensated for 45 degrees. SEL replaces an amplifier's output with VCM at the
+       demodulator instead of holding it in reset.
+     - loop bench with reset (pm_reset_deg printed), startup bench
+   * - R8
+     - A trim or SEL change puts a 62-fold step on the output that decays over seconds and misleads
+       the tester's search.
+     - blocks the tester's trim
+     - The tester pulses RST_N after every change, waits out the start-up, discards one conversion
+       and needs two agreeing readings.
+     - trim program's channel mode (not built yet, listed in signoff/pending)
+   * - R9
+     - Leakage into the sense node (reset-switch junctions, the simulator's gmin) moves the output
+       by tens to hundreds of mV.
+     - blocks
+     - Sense-node devices have near-zero junction bias, and gmin is 1e-15 S.
+     - field bench (dc_diff_mv printed), startup row
+   * - R10
+     - The sequence needs 60 CLK a half-period, so a fast shutter or an early synchroniser edge
+       loses a slot and leaks DC as codes.
+     - costs margin
+     - 13 slots after a 6-CLK guard, 60 CLK a half needed, and a short half withholds VALID.
+     - field and inject benches; the logic bench (not built yet) holds the short-half case
+   * - R11
+     - The demodulator amplifier's own offset adds with one sign on all 26 transfers (27 codes for
+       2 mV), reads as field and misleads the tester's trim, while every offset row still passes.
+     - blocks the tester's trim
+     - The amplifier's inputs and outputs are chopped between the two halves, so its offset
+       cancels. SEL = 11 puts both demodulator inputs on VCM and gives the zero code to subtract.
+     - a transient of the demodulator alone with a planted 2 mV amplifier offset, run outside the
+       benches (0.25 mV left at the output); its bench and the channel's zero-code reading are not
+       built yet and are listed in signoff/pending
+   * - R12
+     - One channel conversion has about 180 uV rms of noise in an offset reading, so a tester trim
+       from two agreeing readings ships parts above 150 uV. ngspice's transient is noiseless and
+       cannot show it.
+     - blocks the tester's trim
+     - Each tester offset reading is the mean of 256 conversions or more, and the search is checked
+       on the model with the estimated noise added.
+     - model and trim channel mode (not built yet, listed in signoff/pending)
+   * - R13
+     - Reset released before the filtered trim bias settles leaves part of a large trim to appear
+       62-fold at the outputs, beyond the demodulator's range for seconds.
+     - blocks
+     - RST_N must stay low for at least 100 us after supply and VREF are valid, and the trim bias
+       filter is bypassed while the amplifiers are in reset, so that it settles in that time at
+       every corner.
+     - startup bench with TRIMP = 127 and TRIMN = 0 and reset held 100 us after the ramps. The
+       trim bias filter is bypassed while RST is high, and the controller releases the amplifiers
+       at a DEMOD edge

@@ -1,0 +1,83 @@
+# tolfield-readout
+
+tolfield-readout is the readout of an electrostatic field-meter chip, built as analog IP on SKY130 at
+1.8 V (1.7 to 1.9 V, -40 to 85 C). A resonant MEMS shutter modulates the capacitance between the
+field and two sense plates in antiphase at 15 kHz. Two matched sense amplifiers hold the plates at
+virtual ground, an integrate-and-dump demodulator adds one half-period and subtracts the other, and a
+10-bit SAR ADC gives one two's-complement code a shutter period. One code is 50 uV at a sense plate,
+or 25 V/m across the 2 um shutter gap, so full scale is +-12.8 kV/m. Any offset at a plate reads as a
+false field, so each amplifier has a 7-bit trim DAC whose unit current follows the input pair's gm
+(a replica pair driven by a fixed fraction of VREF), which keeps each trim code a fixed input voltage
+over temperature and process.
+
+```
+ shutter (bench)        sense_amp x2                       demod               sar_adc
+ FLD --Cp(t)--SENSP--[tia]--OUTP--+                     +------------+      +-----------+
+              ^  |     ^ [trim_dac]<-TRIMP[6:0]         |  commutate |      | cap DAC   |
+        [inject] |     |                                |  Cs -> Ci  |-OUTP-| StrongARM |--> ctrl
+ FLD --Cn(t)--SENSN--[tia]--OUTN--+-------------------->|  hold/dump |-OUTN-|           |
+              ^        ^ [trim_dac]<-TRIMN[6:0]         +------------+      +-----------+
+        [inject]  TEST INJ VINJ          bias <- IBIAS        ^ phases, SEL       ^ bits
+                                          readout_ctrl (SystemVerilog) <- CLK DEMOD RST_N SEL -> DOUT VALID
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice with d_cosim and Icarus
+support, xschem, Icarus Verilog, Tcl, and `signoff`, the project's sign-off tool. Only a run of
+`signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
+item is listed in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make sim` | builds the netlists and the controller, then converts +6.4 and -6.4 kV/m on the whole channel at typical and prints both codes |
+| `make check` | builds everything, runs the project's tests, runs `signoff run signoff/readout.toml` and prints `signoff/pending` |
+
+CI runs `bash .ci/run`, which checks the tools and calls `make check`.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V, from 1.7 to 1.9 V |
+| IBIAS | input | 5 uA bias current into the IP |
+| VCM | input | 0.6 V, the plates' virtual ground and the shutter's potential |
+| VREF | input | 0.6 V, ADC full scale and trim scaling |
+| SENSP, SENSN | input | sense plates, about 4.2 pF each outside the IP |
+| TEST, INJ, VINJ | input | injection enable, tester square wave, injection level |
+| SEL1, SEL0 | input | offset reading: 00 both amplifiers, 01 P alone, 10 N alone, 11 both demodulator inputs on VCM |
+| TRIMP6..0, TRIMN6..0 | input | trim codes, offset binary (64 is the middle) |
+| CLK | input | 1.92 MHz, 128 times the shutter frequency |
+| DEMOD | input | demodulation reference, high while C_P is above C0 |
+| RST_N | input | reset, active low |
+| DOUT9..0, VALID | output | two's-complement code and one VALID pulse a shutter period |
+
+## Operation
+
+Each half-period starts at a DEMOD edge, which the controller synchronises in two flip-flops. After
+a guard of 6 CLK, the demodulator samples the difference of the two amplifier outputs in 13 slots of
+4 CLK and adds it to its integrator, with a positive sign in the half where DEMOD is high and a
+negative sign in the other. The demodulator's amplifier is chopped between the two halves, so its
+own offset cancels, and equal slot counts make it blind to DC at its input. At the end of the
+negative half the integrator holds, the ADC samples the held output on its capacitor DAC, and the
+integrator is dumped at the start of the next positive half. The SAR conversion takes the first 10
+CLK of that half, and DOUT is valid when VALID rises one CLK later. A half-period shorter than
+60 CLK withholds that period's VALID.
+
+A positive field gives a positive code. One code is 25 V/m (50 uV at a plate), and 2 fC injected
+with TEST high gives about 266 codes.
+
+Hold RST_N low for at least 100 us after VDD and VREF are valid, and after every change of a trim
+code or SEL. While RST_N is low, both amplifiers are in reset and the trim bias filter is bypassed
+so that it settles. After RST_N rises, the amplifiers stay in reset until the next DEMOD edge, so
+that no differential charge is stored, and the first conversion covers the first whole period that
+starts at a rising DEMOD edge.
+
+Each amplifier's offset is nulled by its 7-bit trim code. `trim/trim.tcl` finds the codes from
+amplifier DC readings in ngspice, at 27 C, and reads the offsets at -40 and 85 C with the codes
+kept. The tester's trim through the channel (SEL, injection, SEL = 11 for the zero code) is not
+built yet.
