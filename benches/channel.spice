@@ -1,6 +1,7 @@
 * channel bench
 
 .include benches/shutter.spice
+.include benches/decoder.spice
 .include spice/readout.spice
 
 * Supplies and references
@@ -52,6 +53,9 @@ rn0 tn0 0 10k
 xdut vdd vss ibias_pin vcm vref sensp sensn test inj vinj sel1 sel0
 + tp6 tp5 tp4 tp3 tp2 tp1 tp0 tn6 tn5 tn4 tn3 tn2 tn1 tn0
 + clk demod rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid readout
+
+* Output code for the measures
+xdecoder d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 code code_decoder
 
 * Next stage of the outputs
 cd9 d9 0 10f

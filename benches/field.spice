@@ -15,38 +15,18 @@
 .include benches/channel.spice
 
 .control
-save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vdd) v(xdut.outp) v(xdut.outn) v(xdut.heldp) v(xdut.heldn) v(demod)
+save v(valid) v(code) i(vdd) v(xdut.outp) v(xdut.outn) v(xdut.heldp) v(xdut.heldn) v(demod)
 tran 20n 168u 0 50n
 
 * Read the two codes at the VALID pulses
-let code = vector(2)
-let k = 0
-while k < 2
-  let pulse = k + 1
-  let w = 0
-  let bit = 0
-  foreach node d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
-    meas tran level find v($node) when v(valid)=0.9 rise=$&pulse
-    if level > 0.9
-      if bit = 9
-        let w = w - 512
-      else
-        let w = w + 2^bit
-      end
-    end
-    let bit = bit + 1
-  end
-  let code[k] = w
-  let k = k + 1
-end
-let code_pos = code[0]
-let code_neg = code[1]
+meas tran code_pos find v(code) when v(valid)=0.9 rise=1
+meas tran code_neg find v(code) when v(valid)=0.9 rise=2
 echo "code_pos = $&code_pos"
 echo "code_neg = $&code_neg"
 
 * Gain error against 256 codes at 6.4 kV/m
 let expected = field / 25
-let gain_err = abs((code[0] - code[1]) / 2 / expected - 1) * 100
+let gain_err = abs((code_pos - code_neg) / 2 / expected - 1) * 100
 echo "gain_err_pct = $&gain_err"
 
 * Supply current over the second period, and DC at the demodulator input

@@ -15,37 +15,17 @@
 .include benches/channel.spice
 
 .control
-save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+save v(valid) v(code)
 tran 20n 168u 0 50n
 
 * Read the codes at +40 mV and -40 mV of injection
-let code = vector(2)
-let k = 0
-while k < 2
-  let pulse = k + 1
-  let w = 0
-  let bit = 0
-  foreach node d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
-    meas tran level find v($node) when v(valid)=0.9 rise=$&pulse
-    if level > 0.9
-      if bit = 9
-        let w = w - 512
-      else
-        let w = w + 2^bit
-      end
-    end
-    let bit = bit + 1
-  end
-  let code[k] = w
-  let k = k + 1
-end
-let code_inj_pos = code[0]
-let code_inj_neg = code[1]
+meas tran code_inj_pos find v(code) when v(valid)=0.9 rise=1
+meas tran code_inj_neg find v(code) when v(valid)=0.9 rise=2
 echo "code_inj_pos = $&code_inj_pos"
 echo "code_inj_neg = $&code_inj_neg"
 
 * Gain per injected charge, from the nominal Cinj
-let gain = (code[0] - code[1]) / (2 * charge_fc)
+let gain = (code_inj_pos - code_inj_neg) / (2 * charge_fc)
 echo "gain_lsb_per_fc = $&gain"
 .endc
 .end

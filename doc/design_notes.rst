@@ -55,7 +55,8 @@ Trim bias too slow to settle after power-up
 The trim unit bias is filtered with a time constant of about 0.3 ms, and at the fast, hot corner it
 had not settled 2 ms after the supply came up. An nfet driven by RST now shorts the filter resistor
 while the amplifiers are in reset. The startup bench holds reset for 100 us after the supply and
-VREF ramps, with TRIMP = 127 and TRIMN = 0, and settles at every corner.
+VREF ramps, with TRIMP = 127 and TRIMN = 0, and settles within 43 us at every corner (signoff run,
+schematic).
 
 DC path corner set by the reset switch
 --------------------------------------
@@ -113,3 +114,13 @@ Comparator latch at power-up
 The operating point leaves the comparator's output latch half-set, and the first decision after
 power-up can be wrong. The controller clocks the comparator while in reset and while the ADC samples,
 which clears the latch before each conversion.
+
+Trim searched at the corner's temperature
+-----------------------------------------
+
+The first whole sign-off run read 221 uV after trim at ss_cold, although each search ended within
+one step of zero. The trim program set 27 C once, but every reset after a code change reloads the
+deck, and with it the corner's temperature, so the search ran at -40 C and the 27 C reading did not
+match it. The program now sets 27 C after every reset, writes the temperature into its deck, and
+checks the temperature that ngspice reports for each operating point. A test with a stand-in
+simulator that answers at -40 C must fail.

@@ -23,7 +23,34 @@ over temperature and process.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/readout.toml` in CI on a clean clone, with
+every block simulated from its schematic (no layout is extracted yet). Rows with mismatch give the
+worst of 12 fixed-seed samples (offset) or 6 (trim). The rows that miss are listed in
+`signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| offset after trim at 27 C | <= 150 uV | 71 | 70 | 70 | met |
+| offset at -40 and 85 C, 27 C code kept | <= 400 uV | 780 | 912 | 1991 | missed |
+| trim reach below the middle | <= -6 mV | -7.4 | -6.9 | -8.5 | met |
+| trim reach above the middle | >= 6 mV | 7.3 | 6.6 | 8.3 | met |
+| largest trim step | <= 0.2 mV | 0.216 | 0.92 | 0.222 | missed |
+| smallest trim step | >= 0 mV | 0.087 | -0.92 | 0.116 | missed at ss_cold |
+| input noise at 15 kHz | <= 30 nV/rtHz | 28.2 | 24.0 | 33.2 | missed at ff_hot |
+| sense loop phase margin | >= 55 deg | 87.3 | 87.8 | 87.6 | met |
+| reset loop phase margin (printed) | 45 deg | 62.1 | 66.7 | 56.8 | met |
+| DC path corner | <= 50 Hz | 0.08 | 0.003 | 35.3 | met |
+| integrator loop phase margin | >= 55 deg | 75.0 | 76.1 | 73.8 | met |
+| start-up after reset | <= 200 us | 0 | 0 | 42.9 | met |
+| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 2.5 | 14.8 | 14.1 | met |
+| channel gain from injection | 65 to 200 LSB/fC | 130.75 | 130.25 | 130.25 | met |
+| gain spread from typical | <= 3 % | | 0.38 | 0.38 | met |
+| supply current, converting | <= 0.75 mA | 0.322 | | | met |
+
+At typical, +6.4 kV/m converts to 267 and -6.4 kV/m to -232. The mean of the two (17.5 codes) is the
+amplifiers' offset at the middle trim code, which the channel reads as field. The differential DC at
+the demodulator input is 3.3 mV. The model, the controller's bench and flow, and the drawn sense
+amplifier are not built yet.
 
 ## Using it
 
