@@ -7,8 +7,8 @@ virtual ground, an integrate-and-dump demodulator adds one half-period and subtr
 10-bit SAR ADC gives one two's-complement code a shutter period. One code is 50 uV at a sense plate,
 or 25 V/m across the 2 um shutter gap, so full scale is +-12.8 kV/m. Any offset at a plate reads as a
 false field, so each amplifier has a 7-bit trim DAC whose unit current follows the input pair's gm
-(a replica pair driven by a fixed fraction of VREF), which keeps each trim code a fixed input voltage
-over temperature and process.
+(a replica pair driven by a fixed fraction of VREF), so that each trim code stays close to a fixed
+input voltage over temperature and process.
 
 ```
  shutter (bench)        sense_amp x2                       demod               sar_adc
@@ -48,7 +48,8 @@ worst of 12 fixed-seed samples (offset) or 6 (trim). The rows that miss are list
 | supply current, converting | <= 0.75 mA | 0.322 | | | met |
 
 At typical, +6.4 kV/m converts to 267 and -6.4 kV/m to -232. The mean of the two (17.5 codes) is the
-amplifiers' offset at the middle trim code, which the channel reads as field. The differential DC at
+channel's own offset with both trim codes at the middle, which it reads as field. The field run does
+not trim. The differential DC at
 the demodulator input is 3.3 mV. The model, the controller's bench and flow, and the drawn sense
 amplifier are not built yet.
 
