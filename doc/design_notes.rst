@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and its fix.
+Each entry is a failure met while designing, with its cause and its fix. Figures come from
+schematic simulations, by signoff sim or signoff run at the corner named, unless an entry says that
+a transient was run outside the benches.
 
 Controller clocked twice per CLK edge
 -------------------------------------
