@@ -1,6 +1,6 @@
 * field conversion
 .param vdd=1.8
-.param vcm=0.6 vref=0.6
+.param vcm=0.3 vref=0.6
 .param field=6400 gap=2u
 .param vf={field * gap}
 .param vinj_step=0 test=0

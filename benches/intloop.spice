@@ -4,7 +4,7 @@ demod integrator loops
 * supplies and references
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vcm VCM 0 0.6
+vcm VCM 0 0.3
 ibias VDD IBIAS 10u
 
 * sense amplifier outputs at rest

@@ -7,7 +7,7 @@ loop: sense loop gain
 .include benches/sense_fixture.spice
 
 * shutter at rest and plates; SENSN holds a dummy plate
-vfld fld 0 0.6
+vfld fld 0 0.3
 xshutter fld sens sensn 0 shutter
 rsensn sensn 0 1g
 

@@ -13,9 +13,9 @@
 
 * supply, references and bias
 vdd vdd 0 {vdd}
-vcm vcm 0 0.6
+vcm vcm 0 0.3
 vref vref 0 0.6
-vinj vinj 0 0.64
+vinj vinj 0 0.34
 ibias vdd ibias 5u
 xbias vdd 0 ibias ib_amp ib_ampn ib_trim ib_trimn ib_demod bias
 rampn vdd ib_ampn 100k

@@ -11,9 +11,9 @@ startup: sense amplifier start-up
 
 * supply, references and bias ramp together
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vcm vcm 0 pwl(0 0 {ramp} 0.6)
+vcm vcm 0 pwl(0 0 {ramp} 0.3)
 vref vref 0 pwl(0 0 {ramp} 0.6)
-vinj vinj 0 pwl(0 0 {ramp} 0.64)
+vinj vinj 0 pwl(0 0 {ramp} 0.34)
 ibias vdd ibias 5u
 xbias vdd 0 ibias ib_ampp ib_ampn ib_trimp ib_trimn ib_demod bias
 xdemodload ib_demod ib_demod 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -25,7 +25,7 @@ proc trim::write_deck {path header netlist root} {
     puts $deck ".func trimbit(code, k) {floor(code / 2^k) - 2 * floor(code / 2^(k + 1))}"
     puts $deck "vdd vdd 0 $vdd"
     puts $deck "vss vss 0 0"
-    puts $deck "vcm vcm 0 0.6"
+    puts $deck "vcm vcm 0 0.3"
     puts $deck "vref vref 0 0.6"
     puts $deck "vlarge vcm_large vcm $large_offset"
     puts $deck "vrst rst 0 0"
