@@ -7,11 +7,11 @@ CELLS    := tia trim_dac inject bias demod sar_dac comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/readout.toml
 
-.PHONY: all build netlists rtl test sim check signoff pending clean
+.PHONY: all build netlists rtl layout test sim check signoff pending clean
 
 all: build
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,13 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o ../build/xschem -N $*.spice $*.sch >/dev/null
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+# Draw the sense amplifier's leaves in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/inject.mag
+
+build/layout/inject.mag: layout/sense_amp.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_amp.tcl </dev/null
 
 # Compile the controller for d_cosim
 rtl: build/rtl/readout_ctrl.vvp

@@ -29,6 +29,10 @@ let expected = field / 25
 let gain_err = abs((code_pos - code_neg) / 2 / expected - 1) * 100
 echo "gain_err_pct = $&gain_err"
 
+* Channel offset at the middle trim codes, read as field
+let offset_codes = (code_pos + code_neg) / 2
+echo "offset_codes = $&offset_codes"
+
 * Supply current over the second period, and DC at the demodulator input
 meas tran t_start when v(demod)=0.9 rise=2
 let t_stop = t_start + tperiod
@@ -40,6 +44,15 @@ meas tran diff_avg avg diff from=$&t_start to=$&t_stop
 let dc_diff = abs(diff_avg) * 1000
 echo "dc_diff_mv = $&dc_diff"
 meas tran diff_pp pp diff from=$&t_start to=$&t_stop
+
+* Lowest amplifier output while converting
+meas tran outp_min min v(xdut.outp) from=$&t_start to=$&t_stop
+meas tran outn_min min v(xdut.outn) from=$&t_start to=$&t_stop
+let out_min = outp_min * 1000
+if outn_min < outp_min
+  let out_min = outn_min * 1000
+end
+echo "out_min_mv = $&out_min"
 let swing = diff_pp * 1000
 echo "swing_mv = $&swing"
 .endc

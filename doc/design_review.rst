@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work, and the faults below were fixed in it. Each row names the
 failing case, its severity, the fix, and the bench or run that covers it. Rows R11 to R13 come from a
-second reading of the plan and are checked against the circuits as built.
+second reading of the plan and are checked against the circuits as built. Rows R14 to R25 come from
+a reading of the first transistor-level cut, netlist by netlist, and from a review of the revised
+plan, and are checked against the repaired circuits.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +109,86 @@ second reading of the plan and are checked against the circuits as built.
      - startup bench with TRIMP = 127 and TRIMN = 0 and reset held 100 us after the ramps. The
        trim bias filter is bypassed while RST is high, and the controller releases the amplifiers
        at a DEMOD edge
+   * - R14
+     - The input pair and the gm replica were pfet_01v8_lvt, not the pfet_01v8 that the channel
+       requires. A pfet_01v8 needs 1.08 V of source-gate voltage at typical and 1.20 V at ss and
+       -40 C, so with its gates at 0.6 V its tail has no room at 1.7 V.
+     - blocks
+     - VCM moves to 0.3 V. The pair and the replica are pfet_01v8, and the demodulator takes its
+       output common mode from VREF.
+     - the tia and trim_dac netlists; noise bench prints tail_vsd_mv at every corner
+   * - R15
+     - A second stage of L = 0.5 um behind 20 um loads left the load nodes 69 to 113 mV apart at
+       ff while the first-stage gain fell from 152 to 37, so the channel read 875 uV of its own
+       offset at the middle codes and drifted by up to 1991 uV after trim.
+     - blocks (offset over temperature)
+     - Second stage at the loads' length and current density, first-stage gain of 200 or more at
+       every corner and temperature.
+     - trim bench (offset_temp); field bench prints offset_codes
+   * - R16
+     - The trim step moved by about 25% between mismatch samples (0.087 to 0.141 mV smallest step
+       at tt), because the replica's differential current passed through small mirrors, and the
+       carry into a 32-unit segment added its own error.
+     - blocks (trim steps)
+     - Replica load mirror and mirror chain sized for a step of 0.105 to 0.15 mV at 4 sigma, three
+       thermometer MSBs of 16 units, unit area from the kit's mismatch.
+     - trimsweep with mismatch samples
+   * - R17
+     - At ss_cold a segment's minimum-size steering nfet could not pass 32 units' current, its
+       units dropped to 42 mV of source-drain voltage and the 63-to-64 step read -0.94 mV, also with
+       the amplifier in reset. The earlier reason given for it, an inaccurate operating point, was
+       wrong.
+     - blocks (trim steps at ss_cold)
+     - Steering switches and units sized so that every unit keeps 0.2 V or more across it on either
+       side at ss_cold.
+     - trimsweep at ss_cold with mismatch samples (unit_vsd_mv printed)
+   * - R18
+     - Noise read 33.2 nV/rtHz at ff_hot with 15 uA a side in the pair.
+     - blocks (noise)
+     - More current in the pair within the supply budget, noise target 17 nV/rtHz.
+     - noise bench at codes 64, 0 and 127
+   * - R19
+     - The chopped demodulator's offset was checked only by one transient with a planted offset
+       and no mismatch.
+     - costs margin
+     - A demodulator offset bench over mismatch samples, held to 1 LSB by a row of the project's
+       own.
+     - demodoff bench (row demod_offset)
+   * - R20
+     - The integrator loop bench opened the loop with hand-made copies of the cell's loads, which
+       go stale when the cell changes.
+     - costs margin
+     - The loop is opened inside a test variant of the cell, which uses the cell's own devices.
+     - intloop bench
+   * - R21
+     - With OUT at 0.3 V and swinging to 0.25 V, a second stage matched to a load at 0.5 V
+       overdrive is in triode, and the gain moves by about 15% over corners.
+     - blocks
+     - Loads and second stage at 0.2 V overdrive or less at ff_hot.
+     - field bench prints out_min_mv; gain rows; loop bench
+   * - R22
+     - Replica gates at 0.60 and 0.58 V leave a pfet_01v8 replica no headroom, and at ss_cold its
+       current and the trim step fall to about a tenth.
+     - blocks
+     - Divider taps at VREF/2 + V_unit/2 and VREF/2 - V_unit/2, replica tail sized like the
+       pair's.
+     - trimsweep at ss_cold
+   * - R23
+     - At 60 uA a side the pair either grows to about 2.5 pF of input capacitance or leaves the tail
+       0.11 to 0.17 V at ss_cold.
+     - costs margin
+     - Pair units, density and input capacitance chosen together; the tail keeps 0.1 V or more at
+       ss_cold.
+     - noise bench (tail_vsd_mv)
+   * - R24
+     - A second stage matched to a 20 um load puts about 15 pF on the first-stage output, and the
+       reset follower then crosses near 5 MHz with under 15 degrees of margin.
+     - costs margin
+     - Loads and second stage 2 to 4 um long; the reset compensation counts the second stage's
+       input capacitance.
+     - loop bench (pm_reset_deg)
+   * - R25
+     - A replica of 1/7 of the pair at its density draws about 17 uA, so 10 uA a trim DAC was short.
+     - costs margin
+     - 25 uA a trim DAC, 585 uA for the channel.
+     - field bench (idd)
