@@ -6,8 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := tia trim_dac inject bias demod sar_dac comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/readout.toml
+CONFIGS  := signoff/readout.toml signoff/sense_amp.toml
 
-.PHONY: all build netlists rtl layout test sim check signoff pending clean
+.PHONY: all build netlists rtl layout test sim check signoff pending crossings picture clean
 
 all: build
 
@@ -29,6 +30,10 @@ layout: build/layout/inject.mag
 build/layout/inject.mag: layout/sense_amp.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_amp.tcl </dev/null
 
+# Picture of the drawn core for the documents
+picture: layout
+	tclsh tools/layout_png.tcl
+
 # Compile the controller for d_cosim
 rtl: build/rtl/readout_ctrl.vvp
 
@@ -44,15 +49,23 @@ sim: build
 	signoff sim $(CONFIG) field --corner tt
 
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
+
+# Run each block's shortest bench at the crossings outside CI and record them
+crossings: build
+	tclsh tools/crossings.tcl
 
 pending:
-	@echo "signoff/pending:"
+	@echo "signoff/# Run each block's shortest bench at the crossings outside CI and record them
+crossings: build
+	tclsh tools/crossings.tcl
+
+pending:"
 	@cat signoff/pending
 
 # Print the pending list whatever the verdict, then pass the verdict on
 check: build test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
