@@ -1,6 +1,6 @@
 SAR ADC block bench
 
-.param vdd=1.8 vcm=0.6 vdiff=0 vearly=0
+.param vdd=1.8 vin_cm=0.6 vdiff=0 vearly=0
 .param tsample=1040n tstatic=1060n
 .param dp8=0 dp7=0 dp6=0 dp5=0 dp4=0 dp3=0 dp2=0 dp1=0 dp0=0
 .param dn8=0 dn7=0 dn6=0 dn5=0 dn4=0 dn3=0 dn2=0 dn1=0 dn0=0
@@ -13,8 +13,8 @@ vref vref_source 0 0.6
 rref vref_source vref 1k
 
 * hold the input at vearly until 900 ns, then at vdiff
-vinp inp_source 0 pwl(0 {vcm+vearly/2} 900n {vcm+vearly/2} 910n {vcm+vdiff/2})
-vinn inn_source 0 pwl(0 {vcm-vearly/2} 900n {vcm-vearly/2} 910n {vcm-vdiff/2})
+vinp inp_source 0 pwl(0 {vin_cm+vearly/2} 900n {vin_cm+vearly/2} 910n {vin_cm+vdiff/2})
+vinn inn_source 0 pwl(0 {vin_cm-vearly/2} 900n {vin_cm-vearly/2} 910n {vin_cm-vdiff/2})
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 

@@ -17,6 +17,13 @@ cload out 0 300f
 .control
 set num_threads=1
 
+* tail headroom of the input pair at the middle code
+op
+let tail_vsd_mv = 1e3 * (v(vdd) - v(xdut.xcore.xtia.tail))
+let vout = v(out)
+echo "progress: out at $&vout V, tail at $&tail_vsd_mv mV below the supply"
+setplot const
+
 * noise at the middle and both end codes
 let en = vector(3)
 let codes = vector(3)
@@ -39,5 +46,6 @@ end
 setplot const
 let en_nv = vecmax(en)
 echo "en_nv = $&en_nv"
+echo "tail_vsd_mv = $&op1.tail_vsd_mv"
 .endc
 .end
