@@ -56,11 +56,7 @@ crossings: build
 	tclsh tools/crossings.tcl
 
 pending:
-	@echo "signoff/# Run each block's shortest bench at the crossings outside CI and record them
-crossings: build
-	tclsh tools/crossings.tcl
-
-pending:"
+	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # Print the pending list whatever the verdict, then pass the verdict on
