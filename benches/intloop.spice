@@ -1,10 +1,13 @@
 demod integrator loops
 .param vdd=1.8
 
+.include spice/demod.spice
+
 * supplies and references
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vcm VCM 0 0.3
+vref VREF 0 0.6
 ibias VDD IBIAS 10u
 
 * sense amplifier outputs at rest
@@ -26,112 +29,56 @@ renpb ENPB 0 1k
 renn ENN HIGH 1k
 rennb ENNB 0 1k
 
-xdut VDD VSS IBIAS VCM INP INN OUTP OUTN S1 S1B S2 S2B CHOP CHOPB DUMP DUMPB ENP ENPB ENN ENNB demod
+* Both loops are opened at the amplifier outputs inside the cell: AMPP and AMPN drive, and
+* OUTP and OUTN carry every load of the cell (Ci, the dump switch, the CMFB sense).
+xdut VDD VSS IBIAS VCM INP INN OUTP OUTN S1 S1B S2 S2B CHOP CHOPB DUMP DUMPB
++ ENP ENPB ENN ENNB VREF AMPP AMPN demod_open
 
 * ADC top plates while sampling
 cadcp OUTP VSS 4p
 cadcn OUTN VSS 4p
 
+* Tian probes: a series voltage source from the load side to the amplifier side, and a current
+* into the amplifier side
+vprobep OUTP AMPP dc 0 ac 0
+vproben OUTN AMPN dc 0 ac 0
+iprobep 0 AMPP dc 0 ac 0
+iproben 0 AMPN dc 0 ac 0
+
 * Set the DC level of the summing nodes with 1 Gohm across Ci. Its pole near 300 Hz is far
 * below crossover. The currents into the summing nodes move the outputs for the gain sweep.
-rdcp OUTP xdut.xp 1G
-rdcn OUTN xdut.xn 1G
-idcp 0 xdut.xp dc 0 ac 0
-idcn 0 xdut.xn dc 0 ac 0
-
-* Break both loops at the amplifier outputs. The loads there (Ci behind its switch, and the
-* CMFB sense) sit inside the cell, so each series probe is replaced by its equivalent: a
-* current y*vz drawn from the output and delivered at the far end of every load branch. The
-* copies below, driven by vzp and vzn, give those currents and the admittances y. They must
-* match the cell: Ci of 5 units of 7x7 behind its 2/0.3 switch with the off 1/0.3 VCM
-* switch on their joint, sense resistor 0.35x250, sense capacitor of 1 unit.
-vzp ZP 0 dc 0 ac 0
-vzn ZN 0 dc 0 ac 0
-
-* copies on the P side
-vcip_a ZP cip_top 0
-xcip1 cip_top cip_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcip2 cip_top cip_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcip3 cip_top cip_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcip4 cip_top cip_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcip5 cip_top cip_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xswp cip_bot HIGH cip_mid VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffp cip_mid 0 VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vcip_b cip_bot VCM 0
-vrsp_a ZP rsp_top 0
-xrsp rsp_top rsp_bot VSS sky130_fd_pr__res_high_po W=0.35 L=250
-vrsp_b rsp_bot 0 0
-vcsp_a ZP csp_top 0
-xcsp csp_top csp_bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-vcsp_b csp_bot 0 0
-
-* copies on the N side
-vcin_a ZN cin_top 0
-xcin1 cin_top cin_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcin2 cin_top cin_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcin3 cin_top cin_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcin4 cin_top cin_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xcin5 cin_top cin_mid sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xswn cin_bot HIGH cin_mid VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffn cin_mid 0 VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vcin_b cin_bot VCM 0
-vrsn_a ZN rsn_top 0
-xrsn rsn_top rsn_bot VSS sky130_fd_pr__res_high_po W=0.35 L=250
-vrsn_b rsn_bot 0 0
-vcsn_a ZN csn_top 0
-xcsn csn_top csn_bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-vcsn_b csn_bot 0 0
-
-* probe currents: drawn from the outputs, delivered to the summing nodes and to the sense node
-fcip_a OUTP 0 vcip_a 1
-fcip_b 0 xdut.xp vcip_b 1
-frsp_a OUTP 0 vrsp_a 1
-frsp_b 0 xdut.cms vrsp_b 1
-fcsp_a OUTP 0 vcsp_a 1
-fcsp_b 0 xdut.cms vcsp_b 1
-fcin_a OUTN 0 vcin_a 1
-fcin_b 0 xdut.xn vcin_b 1
-frsn_a OUTN 0 vrsn_a 1
-frsn_b 0 xdut.cms vrsn_b 1
-fcsn_a OUTN 0 vcsn_a 1
-fcsn_b 0 xdut.cms vcsn_b 1
-
-* current injection at the outputs
-izp 0 OUTP dc 0 ac 0
-izn 0 OUTN dc 0 ac 0
+rdcp OUTP xdut.xcore.xp 1G
+rdcn OUTN xdut.xcore.xn 1G
+idcp 0 xdut.xcore.xp dc 0 ac 0
+idcn 0 xdut.xcore.xn dc 0 ac 0
 
 .control
 set noaskquit
+set num_threads=1
 
 * check the operating point
 op
 let idd_ua = -i(vdd) * 1e6
-echo "intloop: outputs $&v(OUTP) $&v(OUTN) V, summing nodes $&v(xdut.xp) $&v(xdut.xn) V"
-echo "intloop: supply current $&idd_ua uA"
+echo "intloop: outputs $&v(OUTP) $&v(OUTN) V, summing nodes $&v(xdut.xcore.xp) $&v(xdut.xcore.xn) V"
+echo "intloop: supply current $&idd_ua uA, with the 10 uA bias input"
+echo "idd_ua = $&idd_ua"
 
 * inject voltage differentially (plot ac1)
-alter @vzp[acmag] = 1
-alter @vzn[acmag] = 1
-alter @vzn[acphase] = 180
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+alter @vproben[acphase] = 180
 ac dec 40 100 1g
-let tv = -(v(OUTP) - v(OUTN)) / (v(OUTP) - v(OUTN) + 2)
-let yci = i(vcip_a)
-let yci_far = -i(vcip_b)
-let yrs = i(vrsp_a)
-let yrs_far = -i(vrsp_b)
-let ycs = i(vcsp_a)
+let tv = -(v(AMPP) - v(AMPN)) / (v(OUTP) - v(OUTN))
 
 * inject current differentially (plot ac2)
-alter @vzp[acmag] = 0
-alter @vzn[acmag] = 0
-alter @izp[acmag] = 1
-alter @izn[acmag] = 1
-alter @izn[acphase] = 180
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+alter @iproben[acphase] = 180
 ac dec 40 100 1g
-let loadp = (ac1.yci * v(OUTP) + ac1.yci_far * v(xdut.xp)) + ac1.yrs * v(OUTP) + ac1.yrs_far * v(xdut.cms) + ac1.ycs * (v(OUTP) - v(xdut.cms))
-let loadn = (ac1.yci * v(OUTN) + ac1.yci_far * v(xdut.xn)) + ac1.yrs * v(OUTN) + ac1.yrs_far * v(xdut.cms) + ac1.ycs * (v(OUTN) - v(xdut.cms))
-let iload = (loadp - loadn) / 2
-let ti = (1 - iload) / iload
+let iprobe = (i(vprobep) - i(vproben)) / 2
+let ti = (1 + iprobe) / (-iprobe)
 
 * combine the two runs into the loop gain
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
@@ -139,31 +86,30 @@ let loop_db = db(loop)
 let loop_ph = cph(loop) * 180 / pi
 meas ac fc_dm when loop_db = 0 fall = 1
 meas ac ph_dm find loop_ph at = fc_dm
+meas ac loop_dc_dm find loop_db at = 1k
 let pm_dm = 180 + ph_dm
 let fc_mhz = fc_dm / 1e6
-echo "intloop: differential loop crosses at $&fc_mhz MHz with $&pm_dm deg"
+echo "intloop: differential loop gain $&loop_dc_dm dB at 1 kHz, crosses at $&fc_mhz MHz with $&pm_dm deg"
 set pm_dm = "$&pm_dm"
 
 * inject voltage in common mode (plot ac3)
-alter @izp[acmag] = 0
-alter @izn[acmag] = 0
-alter @izn[acphase] = 0
-alter @vzp[acmag] = 1
-alter @vzn[acmag] = 1
-alter @vzn[acphase] = 0
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @iproben[acphase] = 0
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+alter @vproben[acphase] = 0
 ac dec 40 100 1g
-let tv = -(v(OUTP) + v(OUTN)) / (v(OUTP) + v(OUTN) + 2)
+let tv = -(v(AMPP) + v(AMPN)) / (v(OUTP) + v(OUTN))
 
 * inject current in common mode (plot ac4)
-alter @vzp[acmag] = 0
-alter @vzn[acmag] = 0
-alter @izp[acmag] = 1
-alter @izn[acmag] = 1
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
 ac dec 40 100 1g
-let loadp = (ac1.yci * v(OUTP) + ac1.yci_far * v(xdut.xp)) + ac1.yrs * v(OUTP) + ac1.yrs_far * v(xdut.cms) + ac1.ycs * (v(OUTP) - v(xdut.cms))
-let loadn = (ac1.yci * v(OUTN) + ac1.yci_far * v(xdut.xn)) + ac1.yrs * v(OUTN) + ac1.yrs_far * v(xdut.cms) + ac1.ycs * (v(OUTN) - v(xdut.cms))
-let iload = (loadp + loadn) / 2
-let ti = (1 - iload) / iload
+let iprobe = (i(vprobep) + i(vproben)) / 2
+let ti = (1 + iprobe) / (-iprobe)
 
 * combine the two runs into the loop gain
 let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
@@ -171,14 +117,15 @@ let loop_db = db(loop)
 let loop_ph = cph(loop) * 180 / pi
 meas ac fc_cm when loop_db = 0 fall = 1
 meas ac ph_cm find loop_ph at = fc_cm
+meas ac loop_dc_cm find loop_db at = 1k
 let pm_cm = 180 + ph_cm
 let fc_mhz = fc_cm / 1e6
-echo "intloop: common-mode loop crosses at $&fc_mhz MHz with $&pm_cm deg"
+echo "intloop: common-mode loop gain $&loop_dc_cm dB at 1 kHz, crosses at $&fc_mhz MHz with $&pm_cm deg"
 set pm_cm = "$&pm_cm"
 
 * sweep the outputs over +-0.35 V a side, reading the gain at 1 mHz
-alter @izp[acmag] = 0
-alter @izn[acmag] = 0
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
 alter @idcp[acmag] = 1
 alter @idcn[acmag] = 1
 alter @idcn[acphase] = 180
@@ -190,11 +137,11 @@ foreach level -0.36 -0.24 -0.12 0 0.12 0.24 0.36
   alter idcp = $&icp
   alter idcn = $&icn
   op
-  let swing = v(OUTP) - v(VCM)
+  let swing = v(OUTP) - v(VREF)
   set swing = "$&swing"
   ac lin 1 1m 1m
-  let gain = db((v(OUTP) - v(OUTN)) / (v(xdut.xp) - v(xdut.xn)))
-  echo "intloop: OUTP at VCM + $swing V, gain $&gain dB"
+  let gain = db((v(OUTP) - v(OUTN)) / (v(xdut.xcore.xp) - v(xdut.xcore.xn)))
+  echo "intloop: OUTP at VREF + $swing V, gain $&gain dB"
   if gain < $gain_min
     set gain_min = "$&gain"
   end

@@ -5,6 +5,7 @@ loop: sense loop gain
 .include benches/shutter.spice
 
 .include benches/sense_fixture.spice
+.include spice/demod.spice
 
 * shutter at rest and plates; SENSN holds a dummy plate
 vfld fld 0 0.3
@@ -18,7 +19,7 @@ xdut vdd 0 ib_amp ib_trim vcm vref vinj sens gate out rst rstb injon injonb t6 t
 
 * demodulator as load, held in its sampling phase
 vhi hi 0 {vdd}
-xdemod vdd 0 ib_demod vcm out vcm heldp heldn hi 0 0 hi hi 0 0 hi hi 0 hi 0 demod
+xdemod vdd 0 ib_demod vcm out vcm heldp heldn hi 0 0 hi hi 0 0 hi hi 0 hi 0 vref demod
 
 .control
 set num_threads=1

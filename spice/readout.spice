@@ -2,6 +2,7 @@
 
 .include spice/sense_amp.spice
 .include spice/sar_adc.spice
+.include spice/demod.spice
 
 * Kit-cell driver: true and complement of one control line
 .subckt switch_drive A X XB VDD VSS
@@ -32,7 +33,7 @@ xinvn injnb VSS VSS VDD VDD injn sky130_fd_sc_hd__inv_2
 
 * Demodulator: a positive field makes OUTN of the sense pair rise in the DEMOD-high half
 xdemod VDD VSS ib_demod VCM outn outp heldp heldn s1 s1b s2 s2b chop chopb dump dumpb
-+ enn ennb enp enpb demod
++ enn ennb enp enpb VREF demod
 
 * ADC
 xadc VDD VSS VREF heldp heldn sample_l cmpclk_l dp8_l dp7_l dp6_l dp5_l dp4_l dp3_l dp2_l dp1_l dp0_l

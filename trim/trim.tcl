@@ -77,11 +77,13 @@ proc trim::exchange {commands} {
     return $lines
 }
 
-# Solve the operating point and read an amplifier's offset in volts
+# Solve the operating point and read an amplifier's offset in volts.
+# The plate's own voltage is read, not OUT, because below 0 C the pseudo-resistor passes so
+# little current that OUT - SENS is set by junction leakage, while the field sees only SENS.
 proc trim::offset {name} {
     variable plot
     set lines [exchange [list op "echo TRIMPLOT \$curplot" \
-        "let offset = v(out$name) - v(vcm)" "echo TRIMREAD \$&offset"]]
+        "let offset = v(sens$name) - v(vcm)" "echo TRIMREAD \$&offset"]]
     lassign [parse $lines TRIMPLOT] plots faults
     set plot_lines [lsearch -all -inline $lines "TRIMPLOT *"]
     set current [lindex [split [lindex $plot_lines end]] 1]

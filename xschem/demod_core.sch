@@ -25,6 +25,11 @@ C {devices/ipin.sym} -400 640 0 0 {name=p17 lab=ENP}
 C {devices/ipin.sym} -400 680 0 0 {name=p18 lab=ENPB}
 C {devices/ipin.sym} -400 720 0 0 {name=p19 lab=ENN}
 C {devices/ipin.sym} -400 760 0 0 {name=p20 lab=ENNB}
+C {devices/ipin.sym} -400 800 0 0 {name=p21 lab=VREF}
+C {devices/iopin.sym} -400 840 0 0 {name=p22 lab=AMPP}
+C {devices/iopin.sym} -400 880 0 0 {name=p23 lab=AMPN}
+T {AMPP and AMPN are the amplifier's own outputs. The SPICE level ties them to OUTP and OUTN,} -400 -220 0 0 0.25 0.25 {}
+T {and its test variant brings them out so that the loop bench can open both loops there.} -400 -190 0 0 0.25 0.25 {}
 T {bias from IBIAS} 0 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=2 W=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -79,6 +84,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l27 lab=pcas}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l28 lab=VDD}
 T {narrow diode keeps the top sources 0.25 V from VDD} 1200 60 0 0 0.25 0.25 {}
 T {folded-cascode first stage} 0 260 0 0 0.25 0.25 {}
+T {MCA and MCB are 4 um long at their old W/L, four times the area, to keep their mismatch small at the input. The CMFB diodes MD1 and MD2 share their length, so the mirror ratio and the output common mode hold.} 500 100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MT L=2 W=16 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -87,14 +93,15 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l31 lab=pbias}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l32 lab=VDD}
 T {lvt input pair, because a regular pfet needs 1.2 V of Vsg} 200 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 600 0 0 {name=M1A L=2 W=8 nf=1 mult=1
+T {16/2 a side for a low offset before the chop, and more gm over the loads} 200 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 600 0 0 {name=M1A L=2 W=16 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 630 0 1 {name=l33 lab=fa}
 C {devices/lab_pin.sym} 120 570 0 1 {name=l34 lab=tail}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l35 lab=ga}
 C {devices/lab_pin.sym} 120 600 0 1 {name=l36 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=M1B L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=M1B L=2 W=16 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l37 lab=fb}
@@ -115,14 +122,14 @@ C {devices/lab_pin.sym} 720 770 0 1 {name=l45 lab=fb}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l47 lab=IBIAS}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MCA L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MCA L=4 W=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l49 lab=fa}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l51 lab=cmfb}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MCB L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MCB L=4 W=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 770 0 1 {name=l53 lab=fb}
@@ -233,36 +240,36 @@ T {class A output stage, 40 uA a side for the 4 pF ADC load} 1900 260 0 0 0.25 0
 C {sky130_fd_pr/pfet_01v8.sym} 1900 400 0 0 {name=MLA L=2 W=64 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 430 0 1 {name=l113 lab=OUTN}
+C {devices/lab_pin.sym} 1920 430 0 1 {name=l113 lab=AMPN}
 C {devices/lab_pin.sym} 1920 370 0 1 {name=l114 lab=VDD}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l115 lab=pbias}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l116 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=MLB L=2 W=64 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 430 0 1 {name=l117 lab=OUTP}
+C {devices/lab_pin.sym} 2120 430 0 1 {name=l117 lab=AMPP}
 C {devices/lab_pin.sym} 2120 370 0 1 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 2080 400 0 0 {name=l119 lab=pbias}
 C {devices/lab_pin.sym} 2120 400 0 1 {name=l120 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 600 0 0 {name=M2A L=1 W=16 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 570 0 1 {name=l121 lab=OUTN}
+C {devices/lab_pin.sym} 1920 570 0 1 {name=l121 lab=AMPN}
 C {devices/lab_pin.sym} 1920 630 0 1 {name=l122 lab=VSS}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l123 lab=ha}
 C {devices/lab_pin.sym} 1920 600 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M2B L=1 W=16 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 570 0 1 {name=l125 lab=OUTP}
+C {devices/lab_pin.sym} 2120 570 0 1 {name=l125 lab=AMPP}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l127 lab=hb}
 C {devices/lab_pin.sym} 2120 600 0 1 {name=l128 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 600 0 0 {name=CCA model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 570 0 0 {name=l129 lab=OUTN}
+C {devices/lab_pin.sym} 2300 570 0 0 {name=l129 lab=AMPN}
 C {devices/lab_pin.sym} 2300 630 0 0 {name=l130 lab=za}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CCB model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 570 0 0 {name=l131 lab=OUTP}
+C {devices/lab_pin.sym} 2400 570 0 0 {name=l131 lab=AMPP}
 C {devices/lab_pin.sym} 2400 630 0 0 {name=l132 lab=zb}
 C {sky130_fd_pr/res_high_po.sym} 2300 800 0 0 {name=RZA W=0.69 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 770 0 0 {name=l133 lab=za}
@@ -308,16 +315,16 @@ ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1130 0 1 {name=l157 lab=ed}
 C {devices/lab_pin.sym} 2520 1070 0 1 {name=l158 lab=etail}
-C {devices/lab_pin.sym} 2480 1100 0 0 {name=l159 lab=VCM}
+C {devices/lab_pin.sym} 2480 1100 0 0 {name=l159 lab=VREF}
 C {devices/lab_pin.sym} 2520 1100 0 1 {name=l160 lab=etail}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1300 0 0 {name=MD1 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1300 0 0 {name=MD1 L=4 W=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1270 0 1 {name=l161 lab=cmfb}
 C {devices/lab_pin.sym} 2320 1330 0 1 {name=l162 lab=VSS}
 C {devices/lab_pin.sym} 2280 1300 0 0 {name=l163 lab=cmfb}
 C {devices/lab_pin.sym} 2320 1300 0 1 {name=l164 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1300 0 0 {name=MD2 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1300 0 0 {name=MD2 L=4 W=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1270 0 1 {name=l165 lab=ed}
@@ -327,28 +334,29 @@ C {devices/lab_pin.sym} 2520 1300 0 1 {name=l168 lab=VSS}
 T {input chopper} 0 960 0 0 0.25 0.25 {}
 T {Switches on the 0.6 V nodes are nfets, since no pfet turns on there at ss_cold.} 0 990 0 0 0.25 0.25 {}
 T {L = 0.3 limits leakage between the summing nodes while the ADC kicks the output.} 0 1020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MIA L=0.3 W=2 nf=1 mult=1
+T {Switches fixed to XP and XN are narrow, because their capacitance Cp leaves 2 Cp/Ci of the amplifier offset after the chop.} 0 1050 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MIA L=0.3 W=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l169 lab=XP}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l170 lab=ga}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l171 lab=CHOP}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 150 1100 0 0 {name=MIB L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 150 1100 0 0 {name=MIB L=0.3 W=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 1070 0 1 {name=l173 lab=XN}
 C {devices/lab_pin.sym} 170 1130 0 1 {name=l174 lab=gb}
 C {devices/lab_pin.sym} 130 1100 0 0 {name=l175 lab=CHOP}
 C {devices/lab_pin.sym} 170 1100 0 1 {name=l176 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MIC L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MIC L=0.3 W=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l177 lab=XP}
 C {devices/lab_pin.sym} 320 1130 0 1 {name=l178 lab=gb}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=l179 lab=CHOPB}
 C {devices/lab_pin.sym} 320 1100 0 1 {name=l180 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 1100 0 0 {name=MID L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 450 1100 0 0 {name=MID L=0.3 W=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 1070 0 1 {name=l181 lab=XN}
@@ -403,14 +411,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 500 2200 0 0 {name=MRP L=0.15 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 2170 0 1 {name=l209 lab=RP}
-C {devices/lab_pin.sym} 520 2230 0 1 {name=l210 lab=VCM}
+C {devices/lab_pin.sym} 520 2230 0 1 {name=l210 lab=VREF}
 C {devices/lab_pin.sym} 480 2200 0 0 {name=l211 lab=S1}
 C {devices/lab_pin.sym} 520 2200 0 1 {name=l212 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 650 2200 0 0 {name=MRN L=0.15 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 2170 0 1 {name=l213 lab=RN}
-C {devices/lab_pin.sym} 670 2230 0 1 {name=l214 lab=VCM}
+C {devices/lab_pin.sym} 670 2230 0 1 {name=l214 lab=VREF}
 C {devices/lab_pin.sym} 630 2200 0 0 {name=l215 lab=S1}
 C {devices/lab_pin.sym} 670 2200 0 1 {name=l216 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 2400 0 0 {name=MRPD L=0.15 W=0.5 nf=1 mult=1
@@ -421,6 +429,7 @@ C {devices/lab_pin.sym} 520 2430 0 1 {name=l218 lab=RP}
 C {devices/lab_pin.sym} 480 2400 0 0 {name=l219 lab=S1B}
 C {devices/lab_pin.sym} 520 2400 0 1 {name=l220 lab=VSS}
 T {half-size dummies take back the switch charge} 500 2470 0 0 0.25 0.25 {}
+T {Cs right plates reset to VREF, the level of the summing nodes, so a transfer moves no common-mode charge} 500 2500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 2400 0 0 {name=MRND L=0.15 W=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -472,28 +481,28 @@ C {devices/lab_pin.sym} 1370 2370 0 1 {name=l245 lab=MN}
 C {devices/lab_pin.sym} 1370 2430 0 1 {name=l246 lab=MN}
 C {devices/lab_pin.sym} 1330 2400 0 0 {name=l247 lab=S2B}
 C {devices/lab_pin.sym} 1370 2400 0 1 {name=l248 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2000 0 0 {name=MHA L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2000 0 0 {name=MHA L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1970 0 1 {name=l249 lab=MP}
 C {devices/lab_pin.sym} 1620 2030 0 1 {name=l250 lab=XP}
 C {devices/lab_pin.sym} 1580 2000 0 0 {name=l251 lab=CHOP}
 C {devices/lab_pin.sym} 1620 2000 0 1 {name=l252 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 2000 0 0 {name=MHB L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1750 2000 0 0 {name=MHB L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1770 1970 0 1 {name=l253 lab=MN}
 C {devices/lab_pin.sym} 1770 2030 0 1 {name=l254 lab=XN}
 C {devices/lab_pin.sym} 1730 2000 0 0 {name=l255 lab=CHOP}
 C {devices/lab_pin.sym} 1770 2000 0 1 {name=l256 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2200 0 0 {name=MHC L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2200 0 0 {name=MHC L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2170 0 1 {name=l257 lab=MP}
 C {devices/lab_pin.sym} 1620 2230 0 1 {name=l258 lab=XN}
 C {devices/lab_pin.sym} 1580 2200 0 0 {name=l259 lab=CHOPB}
 C {devices/lab_pin.sym} 1620 2200 0 1 {name=l260 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 2200 0 0 {name=MHD L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1750 2200 0 0 {name=MHD L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1770 2170 0 1 {name=l261 lab=MN}
@@ -507,28 +516,28 @@ C {devices/lab_pin.sym} 2000 2030 0 0 {name=l266 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2000 0 0 {name=CIN[4:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1970 0 0 {name=l267 lab=CXN}
 C {devices/lab_pin.sym} 2100 2030 0 0 {name=l268 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2000 0 0 {name=MXP L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2000 0 0 {name=MXP L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1970 0 1 {name=l269 lab=XP}
 C {devices/lab_pin.sym} 2320 2030 0 1 {name=l270 lab=CXP}
 C {devices/lab_pin.sym} 2280 2000 0 0 {name=l271 lab=DUMPB}
 C {devices/lab_pin.sym} 2320 2000 0 1 {name=l272 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2450 2000 0 0 {name=MXN L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2450 2000 0 0 {name=MXN L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2470 1970 0 1 {name=l273 lab=XN}
 C {devices/lab_pin.sym} 2470 2030 0 1 {name=l274 lab=CXN}
 C {devices/lab_pin.sym} 2430 2000 0 0 {name=l275 lab=DUMPB}
 C {devices/lab_pin.sym} 2470 2000 0 1 {name=l276 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2200 0 0 {name=MDP L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2200 0 0 {name=MDP L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 2170 0 1 {name=l277 lab=XP}
 C {devices/lab_pin.sym} 2320 2230 0 1 {name=l278 lab=OUTP}
 C {devices/lab_pin.sym} 2280 2200 0 0 {name=l279 lab=DUMP}
 C {devices/lab_pin.sym} 2320 2200 0 1 {name=l280 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2450 2200 0 0 {name=MDN L=0.3 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2450 2200 0 0 {name=MDN L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2470 2170 0 1 {name=l281 lab=XN}
@@ -539,17 +548,17 @@ C {sky130_fd_pr/nfet_01v8.sym} 2300 2400 0 0 {name=MZP L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 2370 0 1 {name=l285 lab=CXP}
-C {devices/lab_pin.sym} 2320 2430 0 1 {name=l286 lab=VCM}
+C {devices/lab_pin.sym} 2320 2430 0 1 {name=l286 lab=VREF}
 C {devices/lab_pin.sym} 2280 2400 0 0 {name=l287 lab=DUMP}
 C {devices/lab_pin.sym} 2320 2400 0 1 {name=l288 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2450 2400 0 0 {name=MZN L=0.3 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2470 2370 0 1 {name=l289 lab=CXN}
-C {devices/lab_pin.sym} 2470 2430 0 1 {name=l290 lab=VCM}
+C {devices/lab_pin.sym} 2470 2430 0 1 {name=l290 lab=VREF}
 C {devices/lab_pin.sym} 2430 2400 0 0 {name=l291 lab=DUMP}
 C {devices/lab_pin.sym} 2470 2400 0 1 {name=l292 lab=VSS}
-T {Dump puts the amplifier in unity gain and Ci between VCM and its output, so Ci} 2000 2500 0 0 0.25 0.25 {}
+T {Dump puts the amplifier in unity gain and Ci between VREF and its output, so Ci} 2000 2500 0 0 0.25 0.25 {}
 T {stores minus the offset of that chop state. The ADC samples in the other state,} 2000 2530 0 0 0.25 0.25 {}
 T {where the two cancel. Keep dump and sample in opposite CHOP states.} 2000 2560 0 0 0.25 0.25 {}
 T {wire load estimate} 2000 3220 0 0 0.25 0.25 {}
