@@ -1,7 +1,9 @@
 trimsweep: trim sweep
 .param vdd=1.8
 .param code=64
-.param reset_on=0
+* Hold the amplifier in reset for the sweep, because through the pseudo-resistor alone
+* ngspice resolves the sense node to only about 10 uV, which reads as 5% step noise.
+.param reset_on=1
 
 .include benches/sense_fixture.spice
 rdemod ib_demod 0 50k
@@ -18,12 +20,19 @@ set num_threads=1
 
 * sweep every code
 let offset = vector(128)
+let unit_vsd = 10
 let i = 0
 while i < 128
   alterparam code = $&i
   reset
   op
-  let const.offset[i] = 1000 * (v(out) - v(vcm))
+  let const.offset[i] = 1000 * (v(sens) - v(vcm))
+  * track the lowest unit drain
+  foreach net seg1 seg2 seg3 seg4 seg5 seg6 seg7 bit3 bit2 bit1 bit0
+    if v(xdut.xcore.xtrim.$net) < const.unit_vsd
+      let const.unit_vsd = v(xdut.xcore.xtrim.$net)
+    end
+  end
   let i = i + 1
 end
 setplot const
@@ -35,9 +44,11 @@ let reach_neg = offset[0] - offset[64]
 let reach_pos = offset[127] - offset[64]
 let step_max = vecmax(abs(step))
 let step_min = vecmin(step)
+let unit_vsd_mv = 1000 * unit_vsd
 echo "reach_neg_mv = $&reach_neg"
 echo "reach_pos_mv = $&reach_pos"
 echo "step_max_mv = $&step_max"
 echo "step_min_mv = $&step_min"
+echo "unit_vsd_mv = $&unit_vsd_mv"
 .endc
 .end

@@ -39,10 +39,11 @@ Input pairs of pfet_01v8 have no headroom at VCM
 ------------------------------------------------
 
 A pfet_01v8 of 1 um or longer needs a gate-source voltage of 1.02 V at typical and 1.2 V at the
-slow, cold corner. With the inputs at 0.6 V that leaves no room for a tail at 1.7 V. The sense
-amplifier's input pair and the trim replica, and the demodulator amplifier's input pair, are
-pfet_01v8_lvt, which need 0.48 V and 0.69 V. The replica is the same device as the pair, so the
-trim still tracks.
+slow, cold corner. With the inputs at 0.6 V that leaves no room for a tail at 1.7 V. The first cut
+used pfet_01v8_lvt for the sense amplifier's input pair and the trim replica, which the channel does
+not allow. VCM is now 0.3 V and both are pfet_01v8. The pair's tail keeps 186 mV at ss_cold (noise
+bench, tail_vsd_mv, schematic). The demodulator's own input pair stays lvt, since its inputs sit at
+VREF.
 
 Sense amplifier flicker noise
 -----------------------------
@@ -126,3 +127,52 @@ deck, and with it the corner's temperature, so the search ran at -40 C and the 2
 match it. The program now sets 27 C after every reset, writes the temperature into its deck, and
 checks the temperature that ngspice reports for each operating point. A test with a stand-in
 simulator that answers at -40 C must fail.
+
+Load flicker in the pfet_01v8 sense amplifier
+---------------------------------------------
+
+The first sizing of the rebuilt tia read 32.3 nV/rtHz at typical, with 60 uA in each nfet load at
+L = 4 um. At a fixed current and length, a load's flicker is nearly independent of its overdrive,
+and 67% of the noise was load flicker. Long nfet sinks (3/20) on the load nodes now carry 52.5 of
+the 60 uA a side, so the loads carry 7.5 uA and stay 4 um long. Typical then read 20.5 nV/rtHz
+(noise bench, schematic).
+
+First-stage gain with a short input pair
+----------------------------------------
+
+With the pair at L = 1 um and 60 uA a side, the first-stage gain was only about 330. A pfet cascode
+under each side, gated at VSS, follows the pair's source-gate voltage, so the pair keeps about 0.3 V
+of drain-source voltage at every corner. The first-stage gain is now 476 to 753 from -40 to 85 C at
+every corner (operating points of the schematic).
+
+Reset loop of the rebuilt tia
+-----------------------------
+
+The reset follower's margin went negative with a small zero resistor and fell to 24 degrees at
+ss_cold after the loads grew, because of a pole near 20 MHz from the mirror with the plate on OUT.
+RZ is now a 7.5 um res_high_po_0p35 and 16 pF more Miller capacitance is switched in while RST is
+high, which gives 49 to 72 degrees (loop bench, pm_reset_deg, schematic).
+
+Offset read at OUT below 0 C
+----------------------------
+
+At -40 C the output of the rebuilt tia moved by 80 to 170 uV against its input, while its input
+offset moved by 6 uV at most. The pfet_01v8 pseudo-resistor passes about 1e-24 A when cold, so
+OUT - SENS is set by junction and gmin currents. The field only sees the plate, so the trim program
+now reads each amplifier's offset as v(SENS) - v(VCM), and the trim sweep reads its steps there too.
+
+Demodulator offset surviving the chop
+-------------------------------------
+
+The first demodulator with its output common mode from VREF read 1.45 LSB of held offset on one
+ff_hot sample. Its 9.5 mV amplifier offset was cancelled only to 12%, because the fixed capacitance
+on the summing nodes does not change sides with the chopper, and about 2 Cp/Ci of the offset
+survives the flip. Narrower summing-node switches and a larger input pair and CMFB load gave
+0.47 LSB (demodoff, six samples, schematic).
+
+Demodulator output common mode moved by its CMFB mirror
+-------------------------------------------------------
+
+Lengthening the CMFB-driven loads to 8/4 while their diodes stayed 2/2 pushed the output common mode
+to 0.72 V, and the held offset at ss_cold grew to 1.48 LSB. The diodes now have the loads' length,
+and the output common mode is back at 0.60 V.
