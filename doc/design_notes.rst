@@ -176,3 +176,42 @@ Demodulator output common mode moved by its CMFB mirror
 Lengthening the CMFB-driven loads to 8/4 while their diodes stayed 2/2 pushed the output common mode
 to 0.72 V, and the held offset at ss_cold grew to 1.48 LSB. The diodes now have the loads' length,
 and the output common mode is back at 0.60 V.
+
+Long nfets of 0.42 um at the slow corner
+----------------------------------------
+
+The first trim DAC with W = 0.42 um, L = 20 um unit sinks would not simulate at ss: every
+operating point failed, because the kit's bin for that size fails BSIM4's parameter check there
+(negative Pclm). Every long nfet of the trim DAC is now 0.5 um wide.
+
+Trim steps resolved through the pseudo-resistor
+-----------------------------------------------
+
+With the amplifier closed only through the pseudo-resistor, ngspice resolved the sense node to
+about 10 uV, and the nominal steps scattered from 0.117 to 0.146 mV, also with reltol = 1e-6. With
+the amplifier in reset (OUT shorted to SENS, a follower at DC like the closed loop) the scatter is
+0.1321 to 0.1329 mV, so the trim sweep runs in reset.
+
+Trim filter bypass at ss_cold
+-----------------------------
+
+With its source near 0.8 V, an nfet_01v8 0.42/0.15 bypass left the unit current 12% low after
+20 us of reset at ss_cold. An nfet_01v8_lvt 1/0.15 settles it within 0.6% in 10 us.
+
+Steering headroom of the trim units
+-----------------------------------
+
+The first cut's pfet units starved behind their steering nfets at ss_cold (R17). The units are now
+nfet sinks from the load nodes, with their switches' gates at VDD and sources near 0.2 V, so every
+unit keeps 599 mV or more across it at every corner and sample (trimsweep, unit_vsd_mv, six
+samples, schematic).
+
+Replica offset against the step window
+--------------------------------------
+
+The plan holds every trim step within 0.105 to 0.15 mV at 4 sigma, and assumed a replica offset
+under 5% of V_unit. With the kit's pfet threshold mismatch, two 10/1 units a side give about
+1.85 mV of replica offset at 1 sigma, which is 9.3% of the 20 mV V_unit. Over six samples at each
+corner the mean step ran from 0.118 to 0.143 mV, and 4 of 18 runs had a step outside the window
+(0.095 to 0.156 mV), while every trim row still held. A larger replica or a larger V_unit would
+be needed to hold the window itself.

@@ -99,6 +99,54 @@ proc port_label {name layer x y} {
     port make
 }
 
+# Column of square MIM units whose plates the generator joins, centred on (x, y); returns the
+# x of the top plate and of the bottom plate's strip, and the centre of the lowest unit.
+# The generator clips a unit to 30 um, so wmax and lmax are raised to the unit's size.
+proc mim_column {name w count x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w wmax $w lmax $w \
+        nx 1 ny $count tconnect 1 bconnect 1
+    lassign [centre_on $x $y] half_width half_height
+    set low [expr {$y - $half_height}]
+    return [dict create top_x [expr {$x - 0.73}] bottom_x [expr {$x + $w / 2.0 + 0.67}] \
+        unit_y [expr {$low + $w / 2.0 + 0.2}] low $low high [expr {$y + $half_height}] \
+        left [expr {$x - $half_width}] right [expr {$x + $half_width}]]
+}
+
+# Poly resistor from the kit's generator centred on (x, y); returns its two terminals
+proc poly_res {name l x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l
+    lassign [centre_on $x $y] half_width half_height
+    set end [expr {$l / 2.0 + 1.0}]
+    return [dict create a [list $x [expr {$y + $end}]] b [list $x [expr {$y - $end}]] \
+        top [expr {$y + $half_height}] bottom [expr {$y - $half_height}] \
+        left [expr {$x - $half_width}] right [expr {$x + $half_width}]]
+}
+
+# Contact bar on an n-well: n tap, local interconnect and metal1, vertical, centred on x
+proc ntap_bar {x y1 y2} {
+    rect nsubdiff [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect nsubdiffcont [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+    rect locali [expr {$x - 0.17}] [expr {$y1 + 0.2}] [expr {$x + 0.17}] [expr {$y2 - 0.2}]
+    rect viali [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+    rect metal1 [expr {$x - 0.17}] [expr {$y1 + 0.2}] [expr {$x + 0.17}] [expr {$y2 - 0.2}]
+}
+
+# Ring of p taps on the substrate through the centre line of the box, with metal1 over it
+proc ptap_ring {x1 y1 x2 y2} {
+    set sides [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
+        [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
+    foreach side $sides {
+        lassign $side a1 b1 a2 b2
+        foreach layer {psubdiff psubdiffcont locali viali metal1} \
+                half {0.25 0.085 0.17 0.085 0.17} end {0.25 0.0 0.08 0.0 0.08} {
+            set grow [expr {$half + $end}]
+            rect $layer [expr {$a1 - $grow}] [expr {$b1 - $grow}] [expr {$a2 + $grow}] [expr {$b2 + $grow}]
+        }
+    }
+}
+
 proc start_cell {name} {
     load $name -silent
     select top cell
@@ -187,6 +235,23 @@ proc draw_inject {} {
         }
     }
 
+    # Join the dummies' bottom plates on metal3 and take them to VSS, so no node is left with
+    # only capacitors on it, which fails the operating point
+    foreach jumper {{0 0 0 1} {0 1 0 2} {2 0 2 1} {2 1 2 2} {0 0 1 0} {1 0 2 0} {0 2 1 2} {1 2 2 2}} {
+        lassign $jumper row1 col1 row2 col2
+        set xa [expr {($col1 - 1) * $pitch_x + 4.5}]
+        set ya [expr {$base_y + $row1 * $pitch_y}]
+        set xb [expr {($col2 - 1) * $pitch_x + 4.5}]
+        set yb [expr {$base_y + $row2 * $pitch_y}]
+        if {$ya == $yb} {hwire metal3 $ya $xa $xb 1.0} else {vwire metal3 $xa $ya $yb 1.0}
+    }
+    set drop_x [expr {4.5 - $pitch_x}]
+    vwire metal4 $drop_x $base_y $vss_y 0.4
+    via3 $drop_x $vss_y
+    via2 $drop_x $vss_y
+    via1 $drop_x $vss_y
+    hwire metal1 $vss_y $drop_x -1.5 0.6
+
     # Plate: the bottom plate's strip down to its track
     lassign [dict get $sens bottom] bx by
     set gap_x [expr {[dict get $sens right] + 1.34}]
@@ -207,13 +272,478 @@ proc draw_inject {} {
     finish_cell inject
 }
 
+# ---- tia: the sense amplifier's op-amp ----
+
+# Each net has a metal4 spine left of the devices, and each row's tracks run on metal3 to the spines
+set tia_nets {VDD VSS IB VCM GATE SENS OUT RST TRIMA TAIL TRIMB CASA NB CASB NZ NR PSEUDO PSEUDO1 PSEUDO2}
+set tia_ports {VDD VSS IB VCM SENS GATE OUT RST TRIMA TRIMB}
+set tia_axis 126.0
+set tia_track_pitch 1.0
+set tia_quiet {TRIMA TRIMB}
+
+proc spine_x {net} {
+    return [expr {-1.5 - 1.3 * [lsearch -exact $::tia_nets $net]}]
+}
+
+# Run a metal3 track from the net's spine to x_end
+proc track {net y x_end} {
+    set x [spine_x $net]
+    hwire metal3 $y $x $x_end [expr {$net in $::tia_quiet ? 0.3 : 0.5}]
+    via3 $x $y
+    lappend ::tia_spine($net) $y
+}
+
+# Place a transistor and list its terminals. Source, drain and body go up to the row's upper
+# tracks and the gate down to its lower ones. The body via sits at the left end of the ring's
+# top metal1, 0.265 um inside the well edge, where it clears the source's wire.
+proc tia_mos {name type w l x y nets} {
+    lassign $nets s d g b
+    set dev [mos $name $type $w $l $x $y]
+    set top [dict get $dev ring_top]
+    set terms [list \
+        [list $s {*}[dict get $dev s] up] \
+        [list $d {*}[dict get $dev d] up] \
+        [list $b [expr {[dict get $dev left] + 0.3}] [expr {$top - 0.265}] up] \
+        [list $g {*}[dict get $dev gb] down]]
+    return [dict create terms $terms top $top bottom [dict get $dev ring_bottom] \
+        left [dict get $dev left] right [dict get $dev right]]
+}
+
+# Place an nfet in a deep n-well, so that its own p-well can sit on a signal. The n-well ring
+# around the hole is tied to well_net.
+proc tia_isolated_nfet {name w l x y nets well_net} {
+    set dev [tia_mos $name nfet_01v8 $w $l $x $y $nets]
+    set hole [list [expr {[dict get $dev left] - 0.6}] [expr {[dict get $dev bottom] - 0.6}] \
+        [expr {[dict get $dev right] + 0.6}] [expr {[dict get $dev top] + 0.6}]]
+    lassign $hole x1 y1 x2 y2
+    rect dnwell [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}]
+    rect nwell [expr {$x1 - 1.9}] [expr {$y1 - 1.9}] [expr {$x2 + 1.9}] [expr {$y2 + 1.9}]
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    erase nwell
+
+    # Tap the ring on its left side
+    set bar_x [expr {$x1 - 0.95}]
+    ntap_bar $bar_x $y1 $y2
+    dict lappend dev terms [list $well_net $bar_x [expr {$y2 - 0.5}] up]
+    dict set dev top [expr {$y2 + 1.9}]
+    dict set dev bottom [expr {$y1 - 1.9}]
+    dict set dev left [expr {$x1 - 1.9}]
+    dict set dev right [expr {$x2 + 1.9}]
+    return $dev
+}
+
+# Place the zero resistor, one end up and one down
+proc tia_res {name l x y nets} {
+    lassign $nets a b
+    set dev [poly_res $name $l $x $y]
+    dict set dev terms [list [list $a {*}[dict get $dev a] up] [list $b {*}[dict get $dev b] down]]
+    return $dev
+}
+
+# Estimate the half width and half height of a row's entry before it is drawn
+proc tia_extent {entry} {
+    lassign $entry kind name type w l
+    switch $kind {
+        mos {return [list [expr {$l / 2.0 + 0.98}] [expr {max($w, 0.6) / 2.0 + 1.2}]]}
+        iso {return [list [expr {$l / 2.0 + 0.98 + 2.5}] [expr {$w / 2.0 + 1.05 + 2.5}]]}
+        res {return [list 1.0 [expr {$l / 2.0 + 3.0}]]}
+    }
+}
+
+# List the gate nets of a row's entries, in order of first use
+proc tia_down_nets {entries} {
+    set nets {}
+    foreach entry $entries {
+        if {[string is double $entry]} continue
+        set terminals [lindex $entry 5]
+        if {[lindex $entry 0] eq "res"} {set net [lindex $terminals 1]} else {set net [lindex $terminals 2]}
+        if {$net ni $nets} {lappend nets $net}
+    }
+    return $nets
+}
+
+# Put TRIMA first and TRIMB last in a row's track list. Side by side, the two first-stage outputs
+# were coupled by about 120 fF.
+proc separate {nets} {
+    if {"TRIMA" in $nets && "TRIMB" in $nets} {
+        set rest [lsearch -all -inline -not -regexp $nets {^TRIM[AB]$}]
+        set nets [concat TRIMA $rest TRIMB]
+    }
+    return $nets
+}
+
+# Return the offsets of a row's tracks from the first. The first-stage outputs get narrow tracks with twice
+# the pitch, since their wiring to the rails costs phase margin in the reset loop.
+proc track_offsets {nets} {
+    set offsets {}
+    set offset 0.0
+    set previous ""
+    foreach net $nets {
+        if {$previous ne ""} {
+            set quiet [expr {$net in $::tia_quiet || $previous in $::tia_quiet}]
+            set offset [expr {$offset + ($quiet ? 2.0 : 1.0) * $::tia_track_pitch}]
+        }
+        lappend offsets $offset
+        set previous $net
+    }
+    return $offsets
+}
+
+# Place a row of entries centred on the axis above the level floor and route it to its tracks.
+# An entry is {mos name type w l nets}, {iso name type w l nets well_net} or
+# {res name type w l nets}, and a bare number adds space. Returns the floor above the row.
+# The row is centred on the pair's axis unless another axis is given.
+proc tia_row {entries floor {gap 0.4} {well ""} {axis ""}} {
+    set down [separate [tia_down_nets $entries]]
+
+    # Size the row
+    set width 0.0
+    set half_height 0.0
+    set count 0
+    foreach entry $entries {
+        if {[string is double $entry]} {
+            set width [expr {$width + $entry}]
+            continue
+        }
+        lassign [tia_extent $entry] entry_width entry_height
+        set width [expr {$width + 2 * $entry_width + ($count > 0 ? $gap : 0)}]
+        set half_height [expr {max($half_height, $entry_height)}]
+        incr count
+    }
+    set span [expr {[lindex [track_offsets $down] end] + $::tia_track_pitch}]
+    set y [expr {$floor + 1.3 + $span + $half_height}]
+
+    # Place the entries
+    if {$axis eq ""} {set axis $::tia_axis}
+    set x [expr {$axis - $width / 2.0}]
+    set devices {}
+    set first 1
+    foreach entry $entries {
+        if {[string is double $entry]} {
+            set x [expr {$x + $entry}]
+            continue
+        }
+        if {!$first} {set x [expr {$x + $gap}]}
+        set first 0
+        lassign [tia_extent $entry] entry_width entry_height
+        lassign $entry kind name type w l nets well_net
+        set centre [expr {$x + $entry_width}]
+        switch $kind {
+            mos {lappend devices [tia_mos $name $type $w $l $centre $y $nets]}
+            iso {lappend devices [tia_isolated_nfet $name $w $l $centre $y $nets $well_net]}
+            res {lappend devices [tia_res $name $l $centre $y $nets]}
+        }
+        set x [expr {$x + 2 * $entry_width}]
+    }
+
+    # Join the n-wells of neighbouring pfets whose body is on the well net
+    set top -1e9
+    set bottom 1e9
+    foreach dev $devices {
+        set top [expr {max($top, [dict get $dev top])}]
+        set bottom [expr {min($bottom, [dict get $dev bottom])}]
+    }
+    set run {}
+    foreach entry [lsearch -all -inline -not -regexp $entries {^[0-9.]+$}] dev $devices {
+        lassign $entry kind name type w l nets
+        if {$well ne "" && [string match pfet* $type] && [lindex $nets 3] eq $well} {
+            lappend run $dev
+            continue
+        }
+        if {[llength $run] > 1} {
+            rect nwell [dict get [lindex $run 0] left] [dict get [lindex $run 0] bottom] \
+                [dict get [lindex $run end] right] [dict get [lindex $run 0] top]
+        }
+        set run {}
+    }
+    if {[llength $run] > 1} {
+        rect nwell [dict get [lindex $run 0] left] [dict get [lindex $run 0] bottom] \
+            [dict get [lindex $run end] right] [dict get [lindex $run 0] top]
+    }
+
+    # Assign tracks
+    set up {}
+    foreach dev $devices {
+        foreach term [dict get $dev terms] {
+            lassign $term net tx ty dir
+            if {$dir eq "up" && $net ni $up} {lappend up $net}
+        }
+    }
+    set up [separate $up]
+    set track_y [dict create]
+    foreach net $up offset [track_offsets $up] {
+        dict set track_y up$net [expr {$top + 0.9 + $offset}]
+    }
+    foreach net $down offset [track_offsets $down] {
+        dict set track_y down$net [expr {$bottom - 0.9 - $offset}]
+    }
+
+    # Take the terminals to their tracks
+    set x_end [dict create]
+    set pads [dict create]
+    foreach dev $devices {
+        foreach term [dict get $dev terms] {
+            lassign $term net tx ty dir
+            set key $dir$net
+            set track_at [dict get $track_y $key]
+            via1 $tx $ty [expr {$dir eq "up" ? "v" : "h"}]
+            vwire metal2 $tx $ty $track_at 0.14
+            via2 $tx $track_at
+            if {![dict exists $x_end $key] || [dict get $x_end $key] < $tx} {dict set x_end $key $tx}
+            dict lappend pads $key $tx
+        }
+    }
+    dict for {key track_at} $track_y {
+        set net [string range $key [expr {[string match up* $key] ? 2 : 4}] end]
+        track $net $track_at [dict get $x_end $key]
+    }
+
+    # Fill metal2 between pads of one track that are closer than the metal2 spacing allows
+    dict for {key track_at} $track_y {
+        set xs [lsort -real [dict get $pads $key]]
+        foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+            if {$x2 - $x1 < 0.6} {hwire metal2 $track_at $x1 $x2 0.44}
+        }
+    }
+    return [expr {$top + 0.9 + [lindex [track_offsets $up] end]}]
+}
+
+# Make a dummy entry with every terminal on one net
+proc dummy {name type w l net} {
+    return [list mos $name $type $w $l [list $net $net $net $net]]
+}
+
+proc draw_tia {} {
+    start_cell tia
+    array unset ::tia_spine
+
+    # Place the sinks in five rows mirrored about the axis, dummies at the ends, the bias diode
+    # and spare dummies in the middle
+    set floor 0.0
+    set sink {nfet_01v8 3 20}
+    set a 0
+    set b 0
+    foreach middle {D A MND B D} row {0 1 2 3 4} {
+        set entries {}
+        for {set col 0} {$col < 11} {incr col} {
+            if {$col == 0 || $col == 10} {
+                set side D
+            } elseif {$col == 5} {
+                set side $middle
+            } elseif {($col < 5 && $col % 2 == 1) || ($col > 5 && $col % 2 == 0)} {
+                set side A
+            } else {
+                set side B
+            }
+            switch $side {
+                A {lappend entries [list mos msa[incr a] {*}$sink {VSS TRIMA NB VSS}]}
+                B {lappend entries [list mos msb[incr b] {*}$sink {VSS TRIMB NB VSS}]}
+                MND {lappend entries [list mos mnd {*}$sink {VSS NB NB VSS}]}
+                D {lappend entries [dummy msd$row$col {*}$sink VSS]}
+            }
+        }
+        set floor [tia_row $entries $floor]
+    }
+
+    # Interdigitate the first-stage loads and the second stage, with dummies at the ends
+    set load {nfet_01v8 4 4}
+    set entries [list [dummy mld0 {*}$load VSS]]
+    set count 0
+    foreach unit {5 3 4 5 3 5 4 5 3 4 5} {
+        switch $unit {
+            3 {set nets {VSS TRIMA TRIMA VSS}}
+            4 {set nets {VSS TRIMB TRIMA VSS}}
+            5 {set nets {VSS OUT TRIMB VSS}}
+        }
+        lappend entries [list mos m${unit}_[incr count] {*}$load $nets]
+    }
+    lappend entries [dummy mld1 {*}$load VSS]
+    set floor [tia_row $entries $floor]
+
+    # Mirror the cascodes about the axis, each in its own well on its source, dummies at the ends
+    set cascode {pfet_01v8 10 0.5}
+    set entries [list [dummy mcd0 {*}$cascode VDD]]
+    set count 0
+    foreach side {1 2 2 1 1 2 2 1} {
+        if {$side == 1} {set nets {CASA TRIMA VSS CASA}} else {set nets {CASB TRIMB VSS CASB}}
+        lappend entries [list mos mc${side}_[incr count] {*}$cascode $nets]
+    }
+    lappend entries [dummy mcd1 {*}$cascode VDD]
+    set floor [tia_row $entries $floor 1.6]
+
+    # Draw the input pair in two ABBA rows, the second the complement of the first, dummies at the ends
+    set pair {pfet_01v8 10 1}
+    set count 0
+    set ring_low [expr {$floor + 1.0}]
+    set floor [expr {$floor + 2.5}]
+    foreach order {{A B B A A B B A A B B A A B} {B A A B B A A B B A A B B A}} row {0 1} {
+        set entries [list [dummy mpd${row}0 {*}$pair TAIL]]
+        foreach side $order {
+            if {$side eq "A"} {set nets {TAIL CASA GATE TAIL}} else {set nets {TAIL CASB VCM TAIL}}
+            lappend entries [list mos mp[string tolower $side][incr count] {*}$pair $nets]
+        }
+        lappend entries [dummy mpd${row}1 {*}$pair TAIL]
+        set floor [tia_row $entries $floor 0.4 TAIL]
+    }
+
+    # Ring the pair with p taps on VSS
+    set ring_high [expr {$floor + 1.2}]
+    set half_width [expr {(16 * 2.96 + 15 * 0.4) / 2.0 + 1.5}]
+    ptap_ring [expr {$::tia_axis - $half_width}] $ring_low [expr {$::tia_axis + $half_width}] $ring_high
+    set x [spine_x VSS]
+    hwire metal1 $ring_low $x [expr {$::tia_axis - $half_width}] 0.34
+    via1 $x $ring_low
+    via2 $x $ring_low
+    via3 $x $ring_low
+    lappend ::tia_spine(VSS) $ring_low
+    set floor [expr {$ring_high + 1.2}]
+
+    # Place the tail, bias and second-stage source in two rows beside the pair, dummies at the ends
+    set source {pfet_01v8 20 4}
+    set count 0
+    foreach middle {{MB M6 M6 MB} {M6 MBN M6 M6}} row {0 1} {
+        set entries [list [dummy mtd${row}0 {*}$source VDD]]
+        set units [concat [lrepeat 12 MT] $middle [lrepeat 12 MT]]
+        foreach unit $units {
+            switch $unit {
+                MT {set nets {VDD TAIL IB VDD}}
+                MB {set nets {VDD IB IB VDD}}
+                M6 {set nets {VDD OUT IB VDD}}
+                MBN {set nets {VDD NB IB VDD}}
+            }
+            lappend entries [list mos [string tolower $unit]_[incr count] {*}$source $nets]
+        }
+        lappend entries [dummy mtd${row}1 {*}$source VDD]
+        set floor [tia_row $entries $floor 0.4 VDD]
+    }
+
+    # Place the pseudo-resistor in a well on OUT, the reset switch in a deep n-well, the Miller
+    # switch and the zero resistor, near the spines to keep SENS short
+    set floor [expr {$floor + 2.0}]
+    set pseudo {pfet_01v8 0.42 2}
+    set entries [list \
+        [list mos mp1 {*}$pseudo {OUT PSEUDO1 OUT OUT}] \
+        [list mos mp2 {*}$pseudo {PSEUDO1 PSEUDO PSEUDO1 OUT}] \
+        [list mos mp3 {*}$pseudo {SENS PSEUDO2 SENS OUT}] \
+        [list mos mp4 {*}$pseudo {PSEUDO2 PSEUDO PSEUDO2 OUT}] \
+        6.0 \
+        [list iso mr nfet_01v8 1 0.15 {SENS OUT RST OUT} VDD] \
+        6.0 \
+        [list mos ms nfet_01v8 4 0.15 {OUT NR RST VSS}] \
+        4.0 \
+        [list res rz res 0.35 7.5 {NZ TRIMB}]]
+    set floor [tia_row $entries $floor 0.4 OUT 32.0]
+    draw_tia_caps [expr {$floor + 2.0}]
+
+    # Draw the spines and label the ports
+    foreach net $::tia_nets {
+        if {![info exists ::tia_spine($net)]} continue
+        set ys [lsort -real $::tia_spine($net)]
+        set top [expr {[lindex $ys end] + 1.5}]
+        vwire metal4 [spine_x $net] [lindex $ys 0] $top 0.5
+        if {$net in $::tia_ports} {port_label $net metal4 [spine_x $net] $top}
+    }
+
+    finish_cell tia
+}
+
+# Draw Cf in a ring of dummy units, and the Miller and reset Miller capacitors in columns of two
+# units right of it
+proc draw_tia_caps {floor} {
+    set unit 37.0
+    set low [expr {$floor + 2.2 + 5 * $::tia_track_pitch}]
+    set track_y [dict create]
+    set i 0
+    foreach net {NZ OUT NR SENS VSS} {
+        dict set track_y $net [expr {$low - 1.9 - $i * $::tia_track_pitch}]
+        incr i
+    }
+    set x_end [dict create NZ 0 OUT 0 NR 0 SENS 0 VSS 0]
+
+    # Place Cf as the middle row's two inner units, the others dummies with plates shorted by metal4
+    set cf_x0 [expr {$::tia_axis - 122.0 + 5.4}]
+    set cf_y0 [expr {$low + 4.0}]
+    set units {}
+    for {set row 0} {$row < 3} {incr row} {
+        for {set col 0} {$col < 4} {incr col} {
+            set x [expr {$cf_x0 + $col * 9.0}]
+            set y [expr {$cf_y0 + $row * 7.0}]
+            set cap [mim "cf${row}${col}" 4.85 $x $y]
+            if {$row == 1 && ($col == 1 || $col == 2)} {
+                lappend units $cap
+            } else {
+                rect metal4 [expr {$x - 2.96}] [expr {$y - 2.565}] [expr {$x + 3.335}] [expr {$y + 2.565}]
+            }
+        }
+    }
+
+    # Take the top plates down to a wire left of the array and the bottom plates up to one right of it
+    set row_y [expr {$cf_y0 + 7.0}]
+    set left_x [expr {$cf_x0 - 3.355 - 1.0}]
+    set right_x [expr {$cf_x0 + 27.0 + 3.355 + 1.0}]
+    foreach cap $units {
+        lassign [dict get $cap top] tx ty
+        vwire metal4 $tx $ty [expr {$ty - 3.5}] 0.4
+        lassign [dict get $cap bottom] bx by
+        vwire metal4 $bx $by [expr {$by + 3.5}] 0.4
+    }
+    hwire metal4 [expr {$row_y - 3.5}] $left_x [lindex [dict get [lindex $units end] top] 0] 0.4
+    hwire metal4 [expr {$row_y + 3.5}] [lindex [dict get [lindex $units 0] bottom] 0] $right_x 0.4
+    foreach net {SENS OUT} x [list $left_x $right_x] from [list [expr {$row_y - 3.5}] [expr {$row_y + 3.5}]] {
+        set ty [dict get $track_y $net]
+        vwire metal4 $x $from $ty 0.4
+        via3 $x $ty
+        dict set x_end $net [expr {max([dict get $x_end $net], $x)}]
+    }
+
+    # Place the columns
+    set pitch [expr {$unit + 1.86 + 3.0}]
+    set x0 [expr {$right_x + 3.0 + $unit / 2.0 + 0.93}]
+    set y [expr {$low + $unit + 1.0}]
+    foreach name {cc0 cc1 cr0 cr1 cr2} column {0 1 2 3 4} {
+        set x [expr {$x0 + $column * $pitch}]
+        set cap [mim_column $name $unit 2 $x $y]
+        set bottom_net [expr {[string match cc* $name] ? "OUT" : "NR"}]
+        foreach net [list NZ $bottom_net] key {top_x bottom_x} width {1.0 0.48} {
+            set tx [dict get $cap $key]
+            set ty [dict get $track_y $net]
+            vwire metal4 $tx [dict get $cap unit_y] $ty $width
+            via3 $tx $ty
+            dict set x_end $net [expr {max([dict get $x_end $net], $tx)}]
+        }
+    }
+
+    # Join the dummies on metal3 and take them to VSS. A floating dummy leaves a node with only
+    # capacitors in the extracted netlist, and the operating point then fails.
+    set jumpers {{0 0 0 1} {0 1 0 2} {0 2 0 3} {2 0 2 1} {2 1 2 2} {2 2 2 3}
+        {0 0 1 0} {1 0 2 0} {0 3 1 3} {1 3 2 3}}
+    foreach jumper $jumpers {
+        lassign $jumper row1 col1 row2 col2
+        set xa [expr {$cf_x0 + $col1 * 9.0}]
+        set ya [expr {$cf_y0 + $row1 * 7.0}]
+        set xb [expr {$cf_x0 + $col2 * 9.0}]
+        set yb [expr {$cf_y0 + $row2 * 7.0}]
+        if {$ya == $yb} {hwire metal3 $ya $xa $xb 1.0} else {vwire metal3 $xa $ya $yb 1.0}
+    }
+    set x [expr {$cf_x0 + 9.0}]
+    set ty [dict get $track_y VSS]
+    vwire metal4 $x $cf_y0 $ty 0.4
+    via3 $x $ty
+    dict set x_end VSS $x
+
+    dict for {net ty} $track_y {
+        track $net $ty [dict get $x_end $net]
+    }
+}
+
 # Draw every leaf into the build folder
 set out build/layout
 file delete -force $out
 file mkdir $out
 cd $out
 draw_inject
-foreach cell {inject} {
+draw_tia
+foreach cell {inject tia} {
     load $cell
     select top cell
     drc check

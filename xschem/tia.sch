@@ -184,11 +184,3 @@ C {devices/lab_pin.sym} 1520 370 0 0 {name=l86 lab=PSEUDO2}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l87 lab=PSEUDO2}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l88 lab=PSEUDO}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l89 lab=OUT}
-C {devices/capa.sym} 0 600 0 0 {name=CW1 value=20f m=1}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l90 lab=SENS}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l91 lab=VSS}
-T {wire load estimate} 40 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 600 0 0 {name=CW2 value=20f m=1}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l92 lab=OUT}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l93 lab=VSS}
-T {wire load estimate} 340 540 0 0 0.2 0.2 {}
