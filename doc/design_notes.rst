@@ -215,3 +215,39 @@ under 5% of V_unit. With the kit's pfet threshold mismatch, two 10/1 units a sid
 corner the mean step ran from 0.118 to 0.143 mV, and 4 of 18 runs had a step outside the window
 (0.095 to 0.156 mV), while every trim row still held. A larger replica or a larger V_unit would
 be needed to hold the window itself.
+
+MIM units clipped by the generator
+----------------------------------
+
+The tia's 37 um Miller units were drawn 30 um wide, because the kit's MIM generator silently clips
+w and l to its default maximum and prints only a line on stderr. The script now passes wmax and
+lmax equal to the unit's size.
+
+Floating dummy capacitors in the extracted netlist
+--------------------------------------------------
+
+The first extracted runs read 557 nV/rtHz of noise and no loop crossover. The dummy MIM units of
+the drawn inject leaf had their plates shorted to each other but tied to nothing, so the extracted
+netlist had nodes with only capacitors on them, the operating point failed, and ngspice fell back
+to a transient one. Every dummy unit is now tied to VSS, in inject and in the tia.
+
+Bridged metal2 pads
+-------------------
+
+Magic flags metal2 pads that sit closer than 0.14 um even when they carry one net. A bridge drawn
+across a 1 um gap between two such pads shorted SENS to OUT, because another net's wire ran
+between them. Bridges are now drawn only across gaps under 0.6 um.
+
+Tracks under the MIM arrays
+---------------------------
+
+Metal3 of another net must stay 1.34 um from a MIM's capm (capm.11), so the tracks that pass under
+a capacitor array keep that clearance.
+
+Reset loop margin after extraction
+----------------------------------
+
+With the tia drawn, the reset follower's margin at ss_cold fell from 49.2 degrees on the schematic
+to 41.0 degrees (loop bench, pm_reset_deg). Most of the loss is about 265 fF of wiring on the
+first-stage output TRIMB, which runs across the sink rows. Narrower, wider-spaced TRIMA and TRIMB
+tracks gained about 2 degrees.
