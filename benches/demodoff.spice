@@ -70,32 +70,58 @@ xdenn enn_l enn ennb VDD VSS switch_drive
 xdut VDD VSS IBIAS VCM INP INN OUTP OUTN s1 s1b s2 s2b chop chopb dump dumpb
 + enp enpb enn ennb VREF demod
 
-* ADC input capacitance while it samples
-cadcp OUTP VSS 4p
-cadcn OUTN VSS 4p
+* ADC sampling switches, their drivers and the DAC as 4 pF a side
+* The held output is read on these plates, because the switches open about two gate delays
+* after the CLK edge where DUMP and CHOP change.
+xsample1 sample_l VSS VSS VDD VDD sample_b sky130_fd_sc_hd__inv_1
+xsample2 sample_b VSS VSS VDD VDD sample_buf sky130_fd_sc_hd__inv_1
+xswpn OUTP sample_buf topp VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswpp OUTP sample_b topp VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswnn OUTN sample_buf topn VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswnp OUTN sample_b topn VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cdacp topp VSS 4p
+cdacn topn VSS 4p
 
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(xdut.xopen.xcore.xp) v(xdut.xopen.xcore.xn) v(sample_l) v(demod) i(vdd)
+save v(OUTP) v(OUTN) v(topp) v(topn) v(xdut.xopen.xcore.xp) v(xdut.xopen.xcore.xn) v(sample_l) v(sample_buf) v(demod) i(vdd)
 tran 20n $&tstop 0 50n
 
-* read the held output where the ADC's sampling ends
+* find where the ADC's nfet switch opens
 let diff = v(OUTP) - v(OUTN)
 let common = (v(OUTP) + v(OUTN)) / 2
+let plates = v(topp) - v(topn)
 meas tran t_sample when v(sample_l)=0.9 fall=1
-meas tran held find diff at=$&t_sample
-meas tran common_v find common at=$&t_sample
+meas tran t_open when v(sample_buf)=0.6 fall=1
+let t_edge = t_sample - 1n
+let t_late = t_open + 520.8333n
 let t_before = t_sample - 4 * 520.8333n
+echo "demodoff: switch gate at VREF $&t_open s, CLK edge at $&t_sample s"
+
+* read the held output and what the DAC kept
+* The output is read 1 ns before the CLK edge, since the next time point already lies past the
+* phase changes and interpolation would mix them in.
+meas tran held_edge find diff at=$&t_edge
+meas tran held_open find diff at=$&t_open
 meas tran held_before find diff at=$&t_before
+meas tran held find plates at=$&t_late
+meas tran common_v find common at=$&t_edge
 let held_mv = held * 1000
-let drift_uv = (held - held_before) * 1e6
+let drift_uv = (held_edge - held_before) * 1e6
+let race_uv = (held_open - held_edge) * 1e6
+let kept_uv = (held - held_edge) * 1e6
+echo "demodoff: DAC plates hold $&held_mv mV"
+echo "demodoff: held output moved $&drift_uv uV over the last 4 CLK of the hold"
+echo "demodoff: held output moved $&race_uv uV from the CLK edge until the switch gate reaches VREF"
+echo "demodoff: DAC plates differ from the held output at the edge by $&kept_uv uV"
+echo "demodoff: output common mode $&common_v V"
+
+* amplifier offset at the summing nodes
 let summing = v(xdut.xopen.xcore.xp) - v(xdut.xopen.xcore.xn)
 meas tran amp_offset find summing at=$&t_before
 let amp_offset_mv = amp_offset * 1000
-let suppression = abs(held / amp_offset)
+let suppression = abs(held_edge / amp_offset)
 echo "demodoff: amplifier offset $&amp_offset_mv mV at the summing nodes, held output $&suppression of it"
-echo "demodoff: held output $&held_mv mV, moved $&drift_uv uV over the last 4 CLK of the hold"
-echo "demodoff: output common mode $&common_v V"
 
 * supply current over the period
 meas tran t_start when v(demod)=0.9 rise=1

@@ -275,7 +275,7 @@ proc draw_inject {} {
 # ---- tia: the sense amplifier's op-amp ----
 
 # Each net has a metal4 spine left of the devices, and each row's tracks run on metal3 to the spines
-set tia_nets {VDD VSS IB VCM GATE SENS OUT RST TRIMA TAIL TRIMB CASA NB CASB NZ NR PSEUDO PSEUDO1 PSEUDO2}
+set tia_nets {OUT VDD RST IB VSS VCM SENS GATE TAIL TRIMA TRIMB CASA NB CASB NZ NR PSEUDO PSEUDO1 PSEUDO2}
 set tia_ports {VDD VSS IB VCM SENS GATE OUT RST TRIMA TRIMB}
 set tia_axis 126.0
 set tia_track_pitch 1.0
@@ -654,7 +654,7 @@ proc draw_tia_caps {floor} {
     set low [expr {$floor + 2.2 + 5 * $::tia_track_pitch}]
     set track_y [dict create]
     set i 0
-    foreach net {NZ OUT NR SENS VSS} {
+    foreach net {OUT NZ NR VSS SENS} {
         dict set track_y $net [expr {$low - 1.9 - $i * $::tia_track_pitch}]
         incr i
     }

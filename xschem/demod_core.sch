@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l9 lab=pbias}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=pbias}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=VDD}
-T {pfet sources are all 16/2 units of 10 uA} 400 -100 0 0 0.25 0.25 {}
+T {pfet sources are 16/2 units of 10 uA, except the longer loads MTA and MTB} 400 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MB4 L=2 W=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -108,14 +108,16 @@ C {devices/lab_pin.sym} 320 630 0 1 {name=l37 lab=fb}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l38 lab=tail}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l39 lab=gb}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l40 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MFA L=2 W=2 nf=1 mult=1
+T {MFA, MFB and the loads MTA, MTB are 4 um long, because they carry the largest share of the input offset (gm over the pair's gm, times 1/sqrt(WL)).} 500 1500 0 0 0.25 0.25 {}
+T {Their widths keep the first cut's currents. MCA and MCB make up any change under the CMFB, whose limited gain then moves the output common mode off VREF (60 mV at 4/4 and 32/4).} 500 1530 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MFA L=4 W=3.2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l41 lab=fa}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l43 lab=IBIAS}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=MFB L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=MFB L=4 W=3.2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l45 lab=fb}
@@ -165,14 +167,14 @@ C {devices/lab_pin.sym} 720 430 0 1 {name=l69 lab=sb}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l70 lab=topb}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l71 lab=pcas}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=MTA L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=MTA L=4 W=35 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l73 lab=topa}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l75 lab=pbias}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=MTB L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=MTB L=4 W=35 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l77 lab=topb}
@@ -458,15 +460,27 @@ ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2170 0 1 {name=l233 lab=RP}
 C {devices/lab_pin.sym} 1220 2230 0 1 {name=l234 lab=MP}
-C {devices/lab_pin.sym} 1180 2200 0 0 {name=l235 lab=S2}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l235 lab=transfer}
 C {devices/lab_pin.sym} 1220 2200 0 1 {name=l236 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 2200 0 0 {name=MTN L=0.15 W=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1370 2170 0 1 {name=l237 lab=RN}
 C {devices/lab_pin.sym} 1370 2230 0 1 {name=l238 lab=MN}
-C {devices/lab_pin.sym} 1330 2200 0 0 {name=l239 lab=S2}
+C {devices/lab_pin.sym} 1330 2200 0 0 {name=l239 lab=transfer}
 C {devices/lab_pin.sym} 1370 2200 0 1 {name=l240 lab=VSS}
+T {The transfer switches turn off on a slow edge, after MLS has floated the left plates,} 1200 2600 0 0 0.25 0.25 {}
+T {so their channel charge leaves through MP into the summing node whichever chopper switch is on.} 1200 2630 0 0 0.25 0.25 {}
+T {A fast edge splits it by the on-resistance of that switch, and the mismatch of MHA to MHD} 1200 2660 0 0 0.25 0.25 {}
+T {then leaves a charge that does not reverse with CHOP (up to 1 LSB at ss_cold).} 1200 2690 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2800 0 0 {name=RT W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 2770 0 0 {name=l305 lab=S2}
+C {devices/lab_pin.sym} 1200 2830 0 0 {name=l306 lab=transfer}
+C {devices/lab_pin.sym} 1180 2800 0 0 {name=l307 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 2800 0 0 {name=CT model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1350 2770 0 0 {name=l308 lab=transfer}
+C {devices/lab_pin.sym} 1350 2830 0 0 {name=l309 lab=VSS}
+T {100 kohm and one 102 fF unit, about 10 ns} 1200 2880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MTPD L=0.15 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
