@@ -91,6 +91,75 @@ proc mim {name w x y} {
         low [expr {$y - $half_height}] high [expr {$y + $half_height}]]
 }
 
+# Place one more instance of a cell already loaded, with its origin on (x, y)
+proc place_cell {cell x y} {
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    select clear
+}
+
+# Contact from a standard cell's li1 pin up to a metal2 pad
+proc li_via {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+}
+
+# Vertical metal3 spines, one a net, beside a block of rows
+proc spine_reach {net y} {
+    if {![dict exists $::spine_low $net] || $y < [dict get $::spine_low $net]} {
+        dict set ::spine_low $net $y
+    }
+    if {![dict exists $::spine_high $net] || $y > [dict get $::spine_high $net]} {
+        dict set ::spine_high $net $y
+    }
+}
+
+proc draw_spines {} {
+    dict for {net x} $::spine_x {
+        if {[dict exists $::spine_low $net]} {
+            vwire metal3 $x [expr {[dict get $::spine_low $net] - 0.3}] [expr {[dict get $::spine_high $net] + 0.3}] 0.44
+        }
+    }
+}
+
+# Bring a row's terminals out to the spines on its left. Each terminal is {x y net kind dir}, with
+# kind v, h (a metal1 terminal and the shape of its via) or li (a standard cell pin). Terminals that
+# go up get tracks above top in order of x, those that go down get tracks below bottom, so no jog
+# crosses a track. Returns the highest and lowest track.
+proc tracks_to_spines {terminals top bottom} {
+    set pitch 0.6
+    set up [lsort -real -index 0 [lsearch -all -inline -index 4 $terminals up]]
+    set down [lsort -real -index 0 [lsearch -all -inline -index 4 $terminals down]]
+    set high $top
+    set low $bottom
+    set index 0
+    foreach terminal $up {
+        incr index
+        lassign $terminal x y net kind
+        set track [expr {$top + $index * $pitch}]
+        track_to_spine $x $y $net $kind $track
+        set high $track
+    }
+    set index 0
+    foreach terminal $down {
+        incr index
+        lassign $terminal x y net kind
+        set track [expr {$bottom - $index * $pitch}]
+        track_to_spine $x $y $net $kind $track
+        set low $track
+    }
+    return [list $high $low]
+}
+
+proc track_to_spine {x y net kind track} {
+    if {$kind eq "li"} {li_via $x $y} else {via1 $x $y $kind}
+    vwire metal2 $x $y $track 0.14
+    set spine [dict get $::spine_x $net]
+    hwire metal2 $track $x $spine 0.14
+    via2 $spine $track
+    spine_reach $net $track
+}
+
 # Ports are labelled on a small patch of metal in the top cell, so the label stays on metal
 proc port_label {name layer x y} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -736,14 +805,426 @@ proc draw_tia_caps {floor} {
     }
 }
 
+# ---- trim_dac: unit array, gm replica, divider and decoder ----
+
+# Nets carried by the metal3 buses over each column of the unit array
+set array_nets {UG RB RMID VDD SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 MID1 MID2 MID3 MID4 MID5 MID6 MID7
+    BIT0 BIT1 BIT2 BIT3 BMID0 BMID1 BMID2 BMID3}
+
+proc array_bus_x {column_x net} {
+    return [expr {$column_x + 1.0 + [lsearch -exact $::array_nets $net] * 0.72}]
+}
+
+# Long-device tile: one generated cell of two 0.5/20 fingers in series, terminals at -20.29, 0 and
+# 20.29 um from its centre, ring metal1 at 1.035 um above and below
+proc tile_terminal_to_ring {x y {side 1}} {
+    via1 $x $y
+    vwire metal2 $x $y [expr {$y + $side * 1.035}] 0.14
+    via1 $x [expr {$y + $side * 1.035}]
+}
+
+proc tile_terminal_to_bus {x y track bus_x} {
+    via1 $x $y
+    vwire metal2 $x $y $track 0.14
+    hwire metal2 $track $x $bus_x 0.14
+    via2 $bus_x $track
+}
+
+proc tile_gates {x y} {
+    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.64}] [expr {$x + 0.3}] [expr {$y - 0.41}]
+}
+
+proc tile_gate_to_bus {x y bus_x} {
+    tile_gates $x $y
+    via1 $bus_x [expr {$y - 0.525}] h
+    via2 $bus_x [expr {$y - 0.525}]
+}
+
+# A unit or reference stack: source to the ring (VSS), drain and midpoint to their buses
+proc wire_stack {x y drain middle gate} {
+    tile_terminal_to_ring [expr {$x - 20.29}] $y
+    tile_terminal_to_bus [expr {$x + 20.29}] $y [expr {$y + 0.5}] [array_bus_x $x $drain]
+    tile_terminal_to_bus $x $y [expr {$y + 1.1}] [array_bus_x $x $middle]
+    tile_gate_to_bus $x $y [array_bus_x $x $gate]
+}
+
+proc wire_dummy_stack {x y} {
+    foreach dx {-20.29 0 20.29} {
+        tile_terminal_to_ring [expr {$x + $dx}] $y
+    }
+    tile_gates $x $y
+    via1 [expr {$x + 10}] [expr {$y - 0.525}] h
+    vwire metal2 [expr {$x + 10}] [expr {$y - 0.525}] [expr {$y - 1.035}] 0.14
+    via1 [expr {$x + 10}] [expr {$y - 1.035}]
+}
+
+# Labels of the 64 unit positions in the lower half of the array. Each block of eight holds every
+# segment once and one binary unit; the upper half mirrors it through the centre.
+proc unit_labels {} {
+    set binary {BIT3 BIT2 BIT3 BIT1 BIT3 BIT2 BIT3 BIT0}
+    set labels {}
+    for {set block 0} {$block < 8} {incr block} {
+        set group [list SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 [lindex $binary $block]]
+        set shift [expr {(3 * $block) % 8}]
+        lappend labels {*}[lrange $group $shift end] {*}[lrange $group 0 [expr {$shift - 1}]]
+    }
+
+    # Move the single BIT0 unit next to the reference block, the nearest it can be to the centre
+    set bit0 [lsearch -exact $labels BIT0]
+    set labels [lreplace $labels $bit0 $bit0 [lindex $labels 61]]
+    return [lreplace $labels 61 61 BIT0]
+}
+
+# Place devices of one kind in a row from x, centred on y; returns their dicts
+proc mos_row {names type w l x y} {
+    set devices {}
+    set half [expr {$l / 2.0 + 1.7}]
+    foreach name $names {
+        set x [expr {$x + $half}]
+        lappend devices [mos $name $type $w $l $x $y]
+        set x [expr {$x + $half + 0.4}]
+    }
+    return $devices
+}
+
+# Terminals of a placed device for tracks_to_spines. The ring goes up, the gate contact away from
+# the source and drain, which go down with gt and up with gb.
+proc mos_terminals {device source drain gate ring {gate_side gt}} {
+    lassign [dict get $device s] sx sy
+    lassign [dict get $device d] dx dy
+    lassign [dict get $device $gate_side] gx gy
+    set ring_x [expr {[dict get $device left] + 0.35}]
+    set ring_y [expr {[dict get $device ring_top] - 0.265}]
+    if {$gate_side eq "gt"} {
+        set result [list [list $sx $sy $source v down] [list $dx $dy $drain v down] \
+            [list $gx $gy $gate h up]]
+    } else {
+        set result [list [list $sx $sy $source v up] [list $dx $dy $drain v up] \
+            [list $gx $gy $gate h down]]
+    }
+    lappend result [list $ring_x $ring_y $ring v up]
+    return $result
+}
+
+# Join the rings' metal1 along a row, so that one ring terminal serves the row
+proc join_rings {devices} {
+    set first [lindex $devices 0]
+    set last [lindex $devices end]
+    set ring_y [expr {[dict get $first ring_top] - 0.265}]
+    hwire metal1 $ring_y [expr {[dict get $first left] + 0.4}] [expr {[dict get $last right] - 0.4}] 0.23
+}
+
+proc join_wells {devices} {
+    set first [lindex $devices 0]
+    set last [lindex $devices end]
+    rect nwell [dict get $first left] [dict get $first ring_bottom] [dict get $last right] [dict get $first ring_top]
+}
+
+proc draw_trim_dac {} {
+    start_cell trim_dac
+    set ::spine_x [dict create]
+    set ::spine_low [dict create]
+    set ::spine_high [dict create]
+
+    # Set the spines, VSS leftmost so that the array's ground can reach it on metal1
+    set spine_nets {VSS VDD UG RB RA RTAIL IB TAPH TAPL VREF RST TRIMA TRIMB
+        SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 BIT0 BIT1 BIT2 BIT3 T6 T5 T4 T3 T2 T1 T0 T6B T5B T4B
+        SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL1B SEL2B SEL3B SEL4B SEL5B SEL6B SEL7B
+        AND54B OR54 D0 D1 D2 D3 D0B D1B D2B D3B}
+    set channel_x 240.0
+    set index 0
+    foreach net $spine_nets {
+        dict set ::spine_x $net [expr {$channel_x + $index * 0.8}]
+        incr index
+    }
+
+    # Place the unit array. Columns 1 to 4 and rows 1 to 43 are real, with a ring of dummies round
+    # them, and the filter chain takes rows 45 to 48.
+    set pitch_x 43.0
+    set pitch_y 3.0
+    set labels [unit_labels]
+    set tile ""
+    for {set row 0} {$row <= 48} {incr row} {
+        for {set column 0} {$column <= 5} {incr column} {
+            if {$row > 44 && ($column == 0 || $column == 5)} continue
+            set x [expr {$column * $pitch_x}]
+            set y [expr {$row * $pitch_y}]
+            if {$tile eq ""} {
+                box 0 0 0 0
+                magic::gencell sky130::sky130_fd_pr__nfet_01v8 stack0 w 0.5 l 20 nf 2 guard 1 \
+                    viagb 100 viagt 100 viagl 0 viagr 0
+                set tile [instance list celldef stack0]
+                centre_on $x $y
+            } else {
+                place_cell $tile $x $y
+            }
+
+            # Strap the ring to the row above and to the tile on the right
+            if {$row < 48 && !($row == 44 && ($column == 0 || $column == 5))} {
+                foreach side {-1 1} {
+                    set edge [expr {$x + $side * 20.7}]
+                    rect metal1 [expr {$edge - 0.135}] [expr {$y + 0.92}] [expr {$edge + 0.135}] [expr {$y + $pitch_y - 0.92}]
+                }
+            }
+            set last_column [expr {$row > 44 ? 4 : 5}]
+            if {$column < $last_column} {
+                foreach side {-1 1} {
+                    set ring_y [expr {$y + $side * 1.035}]
+                    hwire metal1 $ring_y [expr {$x + 20.6}] [expr {$x + $pitch_x - 20.6}] 0.23
+                }
+            }
+
+            set real_row [expr {$row - 1}]
+            set real_column [expr {$column - 1}]
+            if {$row >= 45} {
+                # Filter chain with gates on VDD
+                tile_gate_to_bus $x $y [array_bus_x $x VDD]
+            } elseif {$row == 0 || $row == 44 || $column == 0 || $column == 5} {
+                wire_dummy_stack $x $y
+            } elseif {$real_row >= 16 && $real_row <= 26} {
+                wire_stack $x $y RB RMID RB
+            } else {
+                if {$real_row < 16} {
+                    set slot [expr {$real_row * 4 + $real_column}]
+                    set label [lindex $labels $slot]
+                } else {
+                    set slot [expr {(42 - $real_row) * 4 + 3 - $real_column}]
+                    set label [lindex $labels $slot]
+                    # BIT0 has one unit, so its mirror is a dummy
+                    if {$label eq "BIT0"} {set label dummy}
+                }
+                if {$label eq "dummy"} {
+                    wire_dummy_stack $x $y
+                } else {
+                    set number [string index $label end]
+                    if {[string match SEG* $label]} {set middle MID$number} else {set middle BMID$number}
+                    wire_stack $x $y $label $middle UG
+                }
+            }
+        }
+    }
+
+    # Link the filter chain in series, turning at alternate ends
+    for {set filter_row 0} {$filter_row < 4} {incr filter_row} {
+        set y [expr {(45 + $filter_row) * $pitch_y}]
+        for {set column 1} {$column < 4} {incr column} {
+            set x1 [expr {$column * $pitch_x + 20.29}]
+            set x2 [expr {($column + 1) * $pitch_x - 20.29}]
+            via1 $x1 $y
+            via1 $x2 $y
+            hwire metal2 $y $x1 $x2 0.14
+        }
+        if {$filter_row < 3} {
+            if {$filter_row % 2 == 0} {set x [expr {4 * $pitch_x + 20.29}]} else {set x [expr {$pitch_x - 20.29}]}
+            via1 $x $y
+            via1 $x [expr {$y + $pitch_y}]
+            vwire metal2 $x $y [expr {$y + $pitch_y}] 0.14
+        }
+    }
+    foreach {row net} {45 UG 48 RB} {
+        set x [expr {$pitch_x - 20.29}]
+        set y [expr {$row * $pitch_y}]
+        tile_terminal_to_bus $x $y [expr {$y - 1.05}] [array_bus_x $pitch_x $net]
+    }
+
+    # Join each net's buses by a metal4 line above the array
+    set band_y [expr {48 * $pitch_y + 3.0}]
+    set index 0
+    foreach net $::array_nets {
+        set line_y [expr {$band_y + $index * 0.8}]
+        set line_end [array_bus_x [expr {4 * $pitch_x}] $net]
+        for {set column 1} {$column <= 4} {incr column} {
+            set bus_x [array_bus_x [expr {$column * $pitch_x}] $net]
+            vwire metal3 $bus_x [expr {$pitch_y - 0.9}] $line_y 0.3
+            via3 $bus_x $line_y
+        }
+        if {[dict exists $::spine_x $net]} {
+            set line_end [dict get $::spine_x $net]
+            via3 $line_end $line_y
+            spine_reach $net $line_y
+        }
+        hwire metal4 $line_y [array_bus_x $pitch_x $net] $line_end 0.3
+        incr index
+    }
+
+    # Tie the array ground to the VSS spine
+    set vss_x [dict get $::spine_x VSS]
+    foreach row {2 12 22 32 42} {
+        set y [expr {$row * $pitch_y + 1.035}]
+        hwire metal1 $y [expr {5 * $pitch_x + 20.6}] $vss_x 0.23
+        via1 $vss_x $y
+        via2 $vss_x $y
+        spine_reach VSS $y
+    }
+
+    # Stack the other rows right of the channel, bottom up
+    set left [expr {$channel_x + [llength $spine_nets] * 0.8 + 3.0}]
+    set top -1.0
+
+    # Draw the divider, 60 equal units and a dummy at each end, linked at alternate ends
+    set count 62
+    set y [expr {$top + 3 * 0.6 + 12.5}]
+    set x [expr {$left + $count * 0.415 + 1.0}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rdiv w 0.35 l 17.6 nx $count guard 1 \
+        viagb 100 viagt 100
+    centre_on $x $y
+    set contact 9.7975
+    set ring 11.445
+    for {set unit 0} {$unit < $count} {incr unit} {
+        set unit_x($unit) [expr {$x + ($unit - ($count - 1) / 2.0) * 0.83}]
+    }
+    for {set node 1} {$node < 60} {incr node} {
+        set side [expr {$node % 2 ? 1 : -1}]
+        hwire metal1 [expr {$y + $side * $contact}] $unit_x($node) $unit_x([expr {$node + 1}]) 0.3
+    }
+    foreach unit {0 61} {
+        foreach side {-1 1} {
+            vwire metal1 $unit_x($unit) [expr {$y + $side * 10.7}] [expr {$y + $side * $ring}] 0.25
+        }
+    }
+    vwire metal1 $unit_x(1) [expr {$y - 10.7}] [expr {$y - $ring}] 0.25
+    set terminals [list [list $unit_x(0) [expr {$y + $ring}] VSS v up] \
+        [list [expr {$unit_x(29) + 0.415}] [expr {$y + $contact}] TAPL v up] \
+        [list [expr {$unit_x(31) + 0.415}] [expr {$y + $contact}] TAPH v up] \
+        [list $unit_x(60) [expr {$y - $contact}] VREF v down]]
+    lassign [tracks_to_spines $terminals [expr {$y + 11.8}] [expr {$y - 11.8}]] top
+
+    # Place the bias diode and replica tail
+    set y [expr {$top + 17 * 0.6 + 6.2}]
+    set devices [mos_row {mb mt0 mt1 mt2 mt3 mt4 mt5 mt6} pfet_01v8 10 4 $left $y]
+    join_wells $devices
+    join_rings $devices
+    set terminals [mos_terminals [lindex $devices 0] VDD IB IB VDD]
+    foreach device [lrange $devices 1 end] {
+        lappend terminals {*}[lrange [mos_terminals $device VDD RTAIL IB VDD] 0 end-1]
+    }
+    lassign [tracks_to_spines $terminals [expr {$y + 6.2}] [expr {$y - 6.2}]] top
+
+    # Place the replica pair as a common-centroid quad in an RTAIL well, dummies at the row ends
+    set terminals {}
+    set y1 [expr {$top + 9 * 0.6 + 6.2}]
+    set lower [mos_row {mrd0 mra0 mrb0 mrd1} pfet_01v8 10 1 $left $y1]
+    lappend terminals {*}[mos_terminals [lindex $lower 1] RTAIL RA TAPH RTAIL]
+    lappend terminals {*}[mos_terminals [lindex $lower 2] RTAIL RB TAPL RTAIL]
+    foreach device [list [lindex $lower 0] [lindex $lower 3]] {
+        lappend terminals {*}[mos_terminals $device RTAIL RTAIL RTAIL RTAIL]
+    }
+    lassign [tracks_to_spines $terminals [expr {$y1 + 6.2}] [expr {$y1 - 6.2}]] high
+    set terminals {}
+    set y2 [expr {$high + 9 * 0.6 + 6.2}]
+    set upper [mos_row {mrd2 mrb1 mra1 mrd3} pfet_01v8 10 1 $left $y2]
+    lappend terminals {*}[mos_terminals [lindex $upper 1] RTAIL RB TAPL RTAIL]
+    lappend terminals {*}[mos_terminals [lindex $upper 2] RTAIL RA TAPH RTAIL]
+    foreach device [list [lindex $upper 0] [lindex $upper 3]] {
+        lappend terminals {*}[mos_terminals $device RTAIL RTAIL RTAIL RTAIL]
+    }
+    lassign [tracks_to_spines $terminals [expr {$y2 + 6.2}] [expr {$y2 - 6.2}]] top
+    set first [lindex $lower 0]
+    set last [lindex $upper end]
+    rect nwell [dict get $first left] [dict get $first ring_bottom] [dict get $last right] [dict get $last ring_top]
+
+    # Place the replica load mirror
+    set y [expr {$top + 5 * 0.6 + 11.2}]
+    lassign [mos_row {mla mlb} nfet_01v8 20 20 $left $y] mla mlb
+    set terminals [concat [mos_terminals $mla VSS RA RA VSS] [mos_terminals $mlb VSS RB RA VSS]]
+    lassign [tracks_to_spines $terminals [expr {$y + 11.2}] [expr {$y - 11.2}]] top
+
+    # Place the filter capacitor, its well on VSS
+    set y [expr {$top + 5 * 0.6 + 11.3}]
+    set devices [mos_row {mcf0 mcf1} pfet_01v8 20 20 $left $y]
+    join_wells $devices
+    set terminals {}
+    foreach device $devices {
+        lappend terminals {*}[mos_terminals $device VSS VSS UG VSS]
+    }
+    lassign [tracks_to_spines $terminals [expr {$y + 11.3}] [expr {$y - 11.3}]] top
+
+    # Place the bypass and steering switches, gates taken from below
+    set y [expr {$top + 24 * 0.6 + 1.6}]
+    set terminals {}
+    set x [expr {$left + 1.2}]
+    lappend terminals {*}[mos_terminals [mos mfb nfet_01v8_lvt 1 0.15 $x $y] UG RB RST VSS gb]
+    set names {}
+    set nets {}
+    for {set segment 1} {$segment <= 7} {incr segment} {
+        lappend names msa$segment msb$segment
+        lappend nets [list SEG$segment TRIMA SEL${segment}B] [list SEG$segment TRIMB SEL$segment]
+    }
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        lappend names mda$bit mdb$bit
+        lappend nets [list BIT$bit TRIMA D${bit}B] [list BIT$bit TRIMB D$bit]
+    }
+    set switches {}
+    foreach name $names net $nets {
+        set x [expr {$x + 2.6}]
+        lassign $net source drain gate
+        set device [mos $name nfet_01v8 0.42 0.15 $x $y]
+        set more [mos_terminals $device $source $drain $gate VSS gb]
+        if {$switches ne ""} {set more [lrange $more 0 end-1]}
+        lappend terminals {*}$more
+        lappend switches $device
+    }
+    join_rings $switches
+    lassign [tracks_to_spines $terminals [expr {$y + 1.6}] [expr {$y - 1.6}]] top
+
+    # Place the decoder's kit standard cells in one row between tap cells
+    set y [expr {$top + 2 * 0.6 + 0.5}]
+    set cells {
+        inv_1 {T6 T6B} inv_1 {T5 T5B} inv_1 {T4 T4B} nand2_1 {T6B T5B SEL2} inv_1 {SEL2 SEL2B}
+        nand2_1 {SEL2B T4B SEL1} inv_1 {SEL1 SEL1B} nand2_1 {T5 T4 AND54B} nand2_1 {T6B AND54B SEL3}
+        inv_1 {SEL3 SEL3B} inv_1 {T6B SEL4} inv_1 {SEL4 SEL4B} tap {} nand2_1 {T5B T4B OR54}
+        nand2_1 {T6 OR54 SEL5B} inv_1 {SEL5B SEL5} nand2_1 {T6 T5 SEL6B} inv_1 {SEL6B SEL6}
+        nand2_1 {SEL6 T4 SEL7B} inv_1 {SEL7B SEL7} inv_1 {T3 D3B} inv_1 {D3B D3} inv_1 {T2 D2B}
+        inv_1 {D2B D2} inv_1 {T1 D1B} inv_1 {D1B D1} inv_1 {T0 D0B} inv_1 {D0B D0} tap {}
+    }
+    set x $left
+    place_cell sky130_fd_sc_hd__tapvpwrvgnd_1 $x $y
+    set terminals [list [list [expr {$x + 0.23}] $y VSS v down] [list [expr {$x + 0.23}] [expr {$y + 2.72}] VDD v up]]
+    set x [expr {$x + 0.46}]
+    set pin_y [expr {$y + 1.19}]
+    foreach {kind pins} $cells {
+        if {$kind eq "tap"} {
+            place_cell sky130_fd_sc_hd__tapvpwrvgnd_1 $x $y
+            set x [expr {$x + 0.46}]
+            continue
+        }
+        place_cell sky130_fd_sc_hd__$kind $x $y
+        if {$kind eq "inv_1"} {
+            lassign $pins a out
+            lappend terminals [list [expr {$x + 0.445}] $pin_y $a li up] [list [expr {$x + 0.905}] $pin_y $out li up]
+        } else {
+            lassign $pins a b out
+            lappend terminals [list [expr {$x + 0.225}] $pin_y $b li up] [list [expr {$x + 0.685}] $pin_y $out li up] \
+                [list [expr {$x + 1.145}] $pin_y $a li up]
+        }
+        set x [expr {$x + 1.38}]
+    }
+    lassign [tracks_to_spines $terminals [expr {$y + 3.2}] [expr {$y - 0.5}]] top
+
+    # Label the ports a little above the spines' top ends, clear of the vias
+    set ports {VDD VSS IB VREF TRIMA TRIMB RST T6 T5 T4 T3 T2 T1 T0}
+    foreach net $ports {
+        spine_reach $net [expr {[dict get $::spine_high $net] + 1.0}]
+    }
+    draw_spines
+    foreach net $ports {
+        port_label $net metal3 [dict get $::spine_x $net] [dict get $::spine_high $net]
+    }
+
+    finish_cell trim_dac
+}
+
 # Draw every leaf into the build folder
 set out build/layout
 file delete -force $out
 file mkdir $out
 cd $out
+addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 draw_inject
 draw_tia
-foreach cell {inject tia} {
+draw_trim_dac
+foreach cell {inject tia trim_dac} {
     load $cell
     select top cell
     drc check

@@ -439,13 +439,13 @@ C {devices/lab_pin.sym} 670 2370 0 1 {name=l221 lab=RN}
 C {devices/lab_pin.sym} 670 2430 0 1 {name=l222 lab=RN}
 C {devices/lab_pin.sym} 630 2400 0 0 {name=l223 lab=S1B}
 C {devices/lab_pin.sym} 670 2400 0 1 {name=l224 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2200 0 0 {name=CSP[2:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2200 0 0 {name=CSP[3:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2170 0 0 {name=l225 lab=LP}
 C {devices/lab_pin.sym} 900 2230 0 0 {name=l226 lab=RP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2200 0 0 {name=CSN[2:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2200 0 0 {name=CSN[3:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 2170 0 0 {name=l227 lab=LN}
 C {devices/lab_pin.sym} 1000 2230 0 0 {name=l228 lab=RN}
-T {Cs 3 and Ci 5 units of 102 fF, ratio 0.6} 900 2300 0 0 0.25 0.25 {}
+T {Cs 4 and Ci 6 units of 102 fF, ratio 2/3, set for the drawn amplifier's feedback capacitance} 900 2300 0 0 0.25 0.25 {}
 T {transfer, commutated by CHOP} 1200 1860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=MLS L=0.15 W=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -524,10 +524,10 @@ C {devices/lab_pin.sym} 1770 2230 0 1 {name=l262 lab=XP}
 C {devices/lab_pin.sym} 1730 2200 0 0 {name=l263 lab=CHOPB}
 C {devices/lab_pin.sym} 1770 2200 0 1 {name=l264 lab=VSS}
 T {integrate and dump} 2000 1860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=CIP[4:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=CIP[5:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1970 0 0 {name=l265 lab=CXP}
 C {devices/lab_pin.sym} 2000 2030 0 0 {name=l266 lab=OUTP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2000 0 0 {name=CIN[4:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2000 0 0 {name=CIN[5:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1970 0 0 {name=l267 lab=CXN}
 C {devices/lab_pin.sym} 2100 2030 0 0 {name=l268 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 2000 0 0 {name=MXP L=0.3 W=1 nf=1 mult=1
