@@ -251,3 +251,65 @@ With the tia drawn, the reset follower's margin at ss_cold fell from 49.2 degree
 to 41.0 degrees (loop bench, pm_reset_deg). Most of the loss is about 265 fF of wiring on the
 first-stage output TRIMB, which runs across the sink rows. Narrower, wider-spaced TRIMA and TRIMB
 tracks gained about 2 degrees.
+
+Demodulator offset from the transfer switches' charge
+-----------------------------------------------------
+
+Two ss_cold mismatch samples held 1.22 and 1.13 LSB of offset. Most of it was not the amplifier's
+offset but the turn-off charge of the transfer switches. Their gate edge was fast, so the charge
+split between Cs and the chopper's node by the on-resistance of whichever chopper switch was on,
+and the mismatch of those switches left about 35 aC a transfer that did not reverse with CHOP
+(26 transfers, about 1.5 mV). A 100 kohm and 102 fF RC on the transfer gates now opens them after
+the left plates float, so their charge enters the summing node in both states and cancels. The
+offset-setting loads were also lengthened at the first cut's currents. demodoff then reads at most
+0.52 LSB at every corner over six samples (schematic).
+
+Demodulator offset read at a phase edge
+---------------------------------------
+
+demodoff reported up to 290 uV of drift that was not there, because it read the held output at the
+edge where the phases change and its next time point lay past the change. It now reads 1 ns before
+the edge and takes its figure from plates behind a copy of the ADC's sampling switch. The switch
+opens about two gate delays before DUMP and CHOP move the output, which is a small margin.
+
+Channel gain lost in the drawn tia
+----------------------------------
+
+With the tia drawn, field_tt read 14.1% (codes 217 and -223 at +-6.4 kV/m) against 2.3% with the
+tia's schematic, and the injection gain fell from about 131 to 119 LSB/fC. An AC run of the
+amplifier alone at 15 kHz gave 0.853 of its ideal closed-loop gain extracted and 0.967 from the
+schematic. The extraction adds about 10 fF between SENS and OUT (about 5 fF of it between the
+plates of the two Cf units, outside the MIM device, and the rest on the wiring), and about 11 fF
+from SENS to the pseudo-resistor's inner nodes, all in parallel with the 100 fF Cf. Taking them
+out of the extracted netlist brought the gain back to 0.965. Moving the OUT spine away from the
+SENS spine recovered 2 fF. The demodulator's Cs/Ci is now 4/6 units instead of 3/5, set for the
+feedback capacitance as drawn. Shielding SENS from the pseudo-resistor's nodes is still open.
+
+Trim steps on the extracted DAC
+-------------------------------
+
+The first extracted trim sweep at tt read a largest step of 0.204 mV in one of six samples
+(0.153 to 0.204 mV), against 0.2 mV. In two samples the whole scale was about 25% larger while the
+largest step stayed about 1.26 times the mean, which is the replica's offset against V_unit (see
+"Replica offset against the step window"). The extracted samples are other mismatch draws than the
+schematic's, since the devices are numbered differently.
+
+Layout rules met in the trim DAC
+--------------------------------
+
+Via2 pads on buses at 0.72 um pitch met corner to corner closer than 0.3 um until the tracks were
+0.6 um apart. Two via2 pads on a 0.3 um metal3 spine left a notch that Magic flags on one net, so
+the spines are as wide as the pads, and a spine with a single via is extended to its minimum area.
+A via1 pad 0.08 um from the next row's ring strap was a met1.2 error until the strap moved 0.145 um
+clear. The kit's standard cells are placed from its own Magic views and extracted flat, and LVS
+matches them to the kit's subcircuits.
+
+Trim step row: attempts
+-----------------------
+
+trim_step_max has been missed in two recorded attempts. The first cut read 0.92 mV at ss_cold
+(steering switches starved the pfet units, R17). The rebuilt DAC with nfet unit sinks, three
+thermometer MSBs and a 2-unit replica meets every trim row on the schematic at all three corners
+over six samples (0.156 mV at most) and reads 0.204 mV on one extracted sample at tt. A third
+attempt needs a larger replica or a larger V_unit, which the supply and tracking budgets must
+absorb.

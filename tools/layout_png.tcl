@@ -10,16 +10,16 @@ set png doc/sense_amp_layout.png
 set script build/layout/plot.tcl
 set handle [open $script w]
 puts $handle "cd [file join $root build layout]"
-puts $handle "load core_plot -silent"
+puts $handle "load core_plot -silent\nunits internal\nsnap internal"
 puts $handle "set x 0"
 foreach leaf $leaves {
     if {![file exists build/layout/$leaf.mag]} {
         puts "progress: $leaf is not drawn, left out of the picture"
         continue
     }
-    puts $handle "box \$x 0 \$x 0"
-    puts $handle "getcell $leaf"
-    puts $handle "set x \[expr {\[lindex \[select bbox\] 2\] + 2000}\]"
+    puts $handle "box 0 0 0 0\ngetcell $leaf"
+    puts $handle "set bounds \[select bbox\]\nbox {*}\$bounds\nmove to \${x}i 0i"
+    puts $handle "set x \[expr {\$x + \[lindex \$bounds 2\] - \[lindex \$bounds 0\] + 4000}\]"
 }
 puts $handle "select top cell\ngds write [file join $root $gds]\nquit -noprompt"
 close $handle
