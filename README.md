@@ -73,8 +73,8 @@ CI runs `bash .ci/run`, which checks the tools and calls `make check`.
 |---|---|---|
 | VDD, VSS | supply | 1.8 V, from 1.7 to 1.9 V |
 | IBIAS | input | 5 uA bias current into the IP |
-| VCM | input | 0.6 V, the plates' virtual ground and the shutter's potential |
-| VREF | input | 0.6 V, ADC full scale and trim scaling |
+| VCM | input | 0.3 V, the plates' virtual ground and the shutter's potential |
+| VREF | input | 0.6 V, ADC full scale, the demodulator's output common mode and trim scaling |
 | SENSP, SENSN | input | sense plates, about 4.2 pF each outside the IP |
 | TEST, INJ, VINJ | input | injection enable, tester square wave, injection level |
 | SEL1, SEL0 | input | offset reading: 00 both amplifiers, 01 P alone, 10 N alone, 11 both demodulator inputs on VCM |
