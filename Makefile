@@ -60,8 +60,16 @@ pending:
 	@cat signoff/pending
 
 # Print the pending list whatever the verdict, then pass the verdict on
+# Run both configurations side by side, each with its own log, then print them in turn
 check: build test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/check_$$name.log 2>&1; echo $$? > build/check_$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/check_$$name.log; \
+	  [ "$$(cat build/check_$$name.status)" = 0 ] || status=1; \
+	done; \
 	echo; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
