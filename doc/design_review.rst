@@ -88,9 +88,9 @@ plan, and are checked against the repaired circuits.
      - blocks the tester's trim
      - The amplifier's inputs and outputs are chopped between the two halves, so its offset
        cancels. SEL = 11 puts both demodulator inputs on VCM and gives the zero code to subtract.
-     - a transient of the demodulator alone with a planted 2 mV amplifier offset, run outside the
-       benches (0.25 mV left at the output); its bench and the channel's zero-code reading are not
-       built yet and are listed in signoff/pending
+     - demodoff bench over six mismatch samples at every corner (row demod_offset); the
+       channel's zero-code reading belongs to the trim program's channel mode, which is not built
+       yet and is listed in signoff/pending
    * - R12
      - One channel conversion has about 180 uV rms of noise in an offset reading, so a tester trim
        from two agreeing readings ships parts above 150 uV. ngspice's transient is noiseless and

@@ -56,16 +56,39 @@ amplifier are not built yet.
 ## Using it
 
 You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice with d_cosim and Icarus
-support, xschem, Icarus Verilog, Tcl, and `signoff`, the project's sign-off tool. Only a run of
-`signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
-item is listed in `signoff/pending`.
+support, xschem, Icarus Verilog, Magic, netgen, KLayout, Tcl, and `signoff`, the project's sign-off
+tool. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the netlists and the controller, then converts +6.4 and -6.4 kV/m on the whole channel at typical and prints both codes |
-| `make check` | builds everything, runs the project's tests, runs `signoff run signoff/readout.toml` and prints `signoff/pending` |
+| `make sim` | builds the netlists, the layout and the controller, then converts +6.4 and -6.4 kV/m on the whole channel at typical and prints both codes |
+| `make layout` | draws the sense amplifier's leaves (tia, trim_dac, inject) in Magic into `build/layout` |
+| `make check` | builds everything, runs the project's tests, runs `signoff run` on `signoff/readout.toml` and `signoff/sense_amp.toml` side by side and prints `signoff/pending` |
+| `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.rst` (about an hour on 2 cores) |
+| `make picture` | renders the drawn core into `doc/sense_amp_layout.png` |
 
 CI runs `bash .ci/run`, which checks the tools and calls `make check`.
+
+## Layout
+
+The sense amplifier's three leaves are drawn by one Magic Tcl script, `layout/sense_amp.tcl`,
+from the kit's device generators and, in the trim DAC's decoder, the kit's standard cells.
+`signoff/sense_amp.toml` checks them with the kit's KLayout DRC deck, Magic's full rules and
+netgen's LVS, and holds the trim sweep's largest step on the three leaves extracted.
+
+![drawn core: tia, trim_dac and inject](doc/sense_amp_layout.png)
+
+| leaf | matching as drawn |
+|---|---|
+| tia | input pair in two ABBA rows of 14 with dummies at the row ends and a VSS guard ring; loads and second stage interdigitated with dummies; cascodes and sinks mirrored about the pair's axis; Cf's two units in a 4 x 3 array of dummy units tied to VSS; reset switch in a deep n-well with its p-well on OUT; pseudo-resistor in its own n-well on OUT |
+| trim_dac | 127 unit stacks and 44 reference stacks in one array with a ring of dummies, every segment and binary bit point-symmetric about the centre except the one-unit bit; replica pair as a common-centroid quad; the 60 divider units in one row with end dummies |
+| inject | Cinj in the middle of a 3 x 3 array of dummy units tied to VSS |
+
+Cf and Cinj are in two arrays, one in each leaf, because sense_amp stays a SPICE level above the
+leaves. Both arrays use the same 50 fF unit with dummies on every side. The drawing is not
+compacted. There are no dummy rows above and below the input pair, and the tail units sit beside
+the pair rather than around it.
 
 ## Ports
 
@@ -106,6 +129,6 @@ that no differential charge is stored, and the first conversion covers the first
 starts at a rising DEMOD edge.
 
 Each amplifier's offset is nulled by its 7-bit trim code. `trim/trim.tcl` finds the codes from
-amplifier DC readings in ngspice, at 27 C, and reads the offsets at -40 and 85 C with the codes
-kept. The tester's trim through the channel (SEL, injection, SEL = 11 for the zero code) is not
+DC readings of each plate against VCM in ngspice, at 27 C, and reads the offsets at -40 and 85 C
+with the codes kept. The tester's trim through the channel (SEL, injection, SEL = 11 for the zero code) is not
 built yet.
