@@ -313,3 +313,12 @@ thermometer MSBs and a 2-unit replica meets every trim row on the schematic at a
 over six samples (0.156 mV at most) and reads 0.204 mV on one extracted sample at tt. A third
 attempt needs a larger replica or a larger V_unit, which the supply and tracking budgets must
 absorb.
+
+Circuit fault hidden by the extracted tia
+-----------------------------------------
+
+The planted fault wide_reset_switch widened the reset switch in the tia's schematic only. Once the
+tia was drawn, the channel's sign-off simulated its extracted layout, so the fault left dcpath at
+34.2 Hz at ff_hot and was no longer caught. The patch now widens the switch in the schematic and in
+the drawing alike, as a designer's change would, and dcpath reads 86.5 Hz at ff_hot
+(signoff sim dcpath on the patched copy, extracted).

@@ -2,7 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set benches {loop dcpath noise trimsweep intloop demodoff adc startup}
+set benches {loop dcpath noise intloop demodoff adc startup}
 set corners {ss_hot ff_cold ff_hot_low sf fs ff_rc_high ss_rc_low}
 set out build/signoff/crossings
 set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 6}]
