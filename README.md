@@ -23,35 +23,43 @@ input voltage over temperature and process.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/readout.toml` in CI on a clean clone, with
-every block simulated from its schematic (no layout is extracted yet). Rows with mismatch give the
-worst of 12 fixed-seed samples (offset) or 6 (trim). The rows that miss are listed in
+The channel's rows are judged by `signoff run signoff/readout.toml`, which simulates the tia and
+inject from their extracted layouts and every other block from its schematic. The trim DAC is
+drawn and passes DRC and LVS, but the channel's sign-off simulates its schematic (see
+`signoff/pending`). Each figure below names its run and its netlist: E is extracted (tia and
+inject drawn, the rest schematic), S is every block from its schematic. Rows with mismatch give the
+worst of 12 fixed-seed samples (offset), or 6 (trim, demodulator offset). Rows that miss are listed
+in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | netlist and run |
+|---|---|---|---|---|---|
+| offset after trim at 27 C | <= 150 uV | 65.4 | 66.3 | not read yet | E, CI run of signoff run (ss_cold: 11 of 12 samples) |
+| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 102.3 | 99.6 | not read yet | E, same run |
+| the same, 5 mV in series with one input (recorded) | | 104.3 | 148.5 | not read yet | E, same run |
+| trim reach below the middle | <= -6 mV | -7.54 | -7.41 | -7.67 | S, signoff sim trimsweep, 6 samples |
+| trim reach above the middle | >= 6 mV | 7.44 | 7.34 | 7.56 | S, same |
+| largest trim step | <= 0.2 mV | 0.156 | 0.154 | 0.156 | S, same |
+| smallest trim step | >= 0 mV | 0.111 | 0.109 | 0.095 | S, same |
+| largest trim step, three leaves extracted, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.136 | E with trim_dac drawn, CI run of signoff/sense_amp.toml |
+| input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.2 | 22.3 | tt E, signoff sim noise; corners S, signoff sim noise |
+| sense loop phase margin | >= 55 deg | 91.0 | 93.6 | 89.7 | tt E, signoff sim loop; corners S |
+| reset loop phase margin (printed) | 45 deg | 62.9 | 41.0 | 57.4 | tt and ss_cold E, ff_hot S, signoff sim loop |
+| DC path corner | <= 50 Hz | 0.078 | 0.0027 | 35.9 | tt E, corners S, signoff sim dcpath |
+| integrator loop phase margin | >= 55 deg | 67.3 | 68.1 | 66.0 | S, signoff sim intloop |
+| demodulator held offset (the project's own row) | <= 1 LSB | 0.24 | 0.34 | 0.26 | S, signoff sim demodoff, 6 samples |
+| start-up after reset | <= 200 us | 0 | | | E, signoff sim startup |
+| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 3.5 | | | E, signoff sim field |
+| supply current, converting | <= 0.75 mA | 0.471 | | | E, signoff sim field |
+
+Cells left empty were not run outside the full sign-off, whose figures CI prints. At typical,
++6.4 kV/m converts to 246 and -6.4 kV/m to -248, so the channel reads one code of its own offset
+with both trim codes at the middle. The gm-tracking trim holds a 5 mV offset in series with one
+input to 148 uV or less over -40 to 85 C at tt and ss_cold, against 400 uV. The reset follower's
+margin at ss_cold with the tia drawn is below the plan's 45 degrees and is listed in
 `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| offset after trim at 27 C | <= 150 uV | 71 | 70 | 70 | met |
-| offset at -40 and 85 C, 27 C code kept | <= 400 uV | 780 | 912 | 1991 | missed |
-| trim reach below the middle | <= -6 mV | -7.4 | -6.9 | -8.5 | met |
-| trim reach above the middle | >= 6 mV | 7.3 | 6.6 | 8.3 | met |
-| largest trim step | <= 0.2 mV | 0.216 | 0.92 | 0.222 | missed |
-| smallest trim step | >= 0 mV | 0.087 | -0.92 | 0.116 | missed at ss_cold |
-| input noise at 15 kHz | <= 30 nV/rtHz | 28.2 | 24.0 | 33.2 | missed at ff_hot |
-| sense loop phase margin | >= 55 deg | 87.3 | 87.8 | 87.6 | met |
-| reset loop phase margin (printed) | 45 deg | 62.1 | 66.7 | 56.8 | met |
-| DC path corner | <= 50 Hz | 0.08 | 0.003 | 35.3 | met |
-| integrator loop phase margin | >= 55 deg | 75.0 | 76.1 | 73.8 | met |
-| start-up after reset | <= 200 us | 0 | 0 | 42.9 | met |
-| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 2.5 | 14.8 | 14.1 | met |
-| channel gain from injection | 65 to 200 LSB/fC | 130.75 | 130.25 | 130.25 | met |
-| gain spread from typical | <= 3 % | | 0.38 | 0.38 | met |
-| supply current, converting | <= 0.75 mA | 0.322 | | | met |
-
-At typical, +6.4 kV/m converts to 267 and -6.4 kV/m to -232. The mean of the two (17.5 codes) is the
-channel's own offset with both trim codes at the middle, which it reads as field. The field run does
-not trim. The differential DC at
-the demodulator input is 3.3 mV. The model, the controller's bench and flow, and the drawn sense
-amplifier are not built yet.
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`, and the failures
+met on the way, with their causes and fixes, in `doc/design_notes.rst`.
 
 ## Using it
 
