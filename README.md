@@ -36,12 +36,12 @@ in `signoff/pending`.
 | offset after trim at 27 C | <= 150 uV | 65.4 | 66.3 | not read yet | E, CI run of signoff run (ss_cold: 11 of 12 samples) |
 | offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 102.3 | 99.6 | not read yet | E, same run |
 | the same, 5 mV in series with one input (recorded) | | 104.3 | 148.5 | not read yet | E, same run |
-| trim reach below the middle | <= -6 mV | -7.54 | -7.41 | -7.67 | S, signoff sim trimsweep, 6 samples |
+| trim reach below the middle | <= -6 mV | -7.54 | -7.41 | -7.67 | S with a stand-in tia of the same input pair, signoff sim trimsweep, 6 samples |
 | trim reach above the middle | >= 6 mV | 7.44 | 7.34 | 7.56 | S, same |
 | largest trim step | <= 0.2 mV | 0.156 | 0.154 | 0.156 | S, same |
 | smallest trim step | >= 0 mV | 0.111 | 0.109 | 0.095 | S, same |
 | largest trim step, three leaves extracted, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.136 | E with trim_dac drawn, CI run of signoff/sense_amp.toml |
-| input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.2 | 22.3 | tt E, signoff sim noise; corners S, signoff sim noise |
+| input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.2 | 22.3 | tt E, signoff sim noise; corners S with the first-cut trim DAC |
 | sense loop phase margin | >= 55 deg | 91.0 | 93.6 | 89.7 | tt E, signoff sim loop; corners S |
 | reset loop phase margin (printed) | 45 deg | 62.9 | 41.0 | 57.4 | tt and ss_cold E, ff_hot S, signoff sim loop |
 | DC path corner | <= 50 Hz | 0.078 | 0.0027 | 35.9 | tt E, corners S, signoff sim dcpath |
