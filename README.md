@@ -33,9 +33,9 @@ in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist and run |
 |---|---|---|---|---|---|
-| offset after trim at 27 C | <= 150 uV | 65.4 | 66.3 | not read yet | E, CI run of signoff run (ss_cold: 11 of 12 samples) |
-| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 102.3 | 99.6 | not read yet | E, same run |
-| the same, 5 mV in series with one input (recorded) | | 104.3 | 148.5 | not read yet | E, same run |
+| offset after trim at 27 C | <= 150 uV | 65.4 | 66.3 | 66.5 | E, CI run of signoff run on a clean clone (ss_cold 11 and ff_hot 10 of 12 samples read before this commit) |
+| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 102.3 | 99.6 | 107.9 | E, same run |
+| the same, 5 mV in series with one input (recorded) | | 104.3 | 148.5 | 85.7 | E, same run |
 | trim reach below the middle | <= -6 mV | -7.54 | -7.41 | -7.67 | S with a stand-in tia of the same input pair, signoff sim trimsweep, 6 samples |
 | trim reach above the middle | >= 6 mV | 7.44 | 7.34 | 7.56 | S, same |
 | largest trim step | <= 0.2 mV | 0.156 | 0.154 | 0.156 | S, same |
@@ -54,7 +54,7 @@ in `signoff/pending`.
 Cells left empty were not run outside the full sign-off, whose figures CI prints. At typical,
 +6.4 kV/m converts to 246 and -6.4 kV/m to -248, so the channel reads one code of its own offset
 with both trim codes at the middle. The gm-tracking trim holds a 5 mV offset in series with one
-input to 148 uV or less over -40 to 85 C at tt and ss_cold, against 400 uV. The reset follower's
+input to 148 uV or less over -40 to 85 C at every corner, against 400 uV. The reset follower's
 margin at ss_cold with the tia drawn is below the plan's 45 degrees and is listed in
 `signoff/pending`.
 
