@@ -1102,24 +1102,23 @@ proc draw_trim_dac {} {
     lassign [tracks_to_spines $terminals [expr {$y + 6.2}] [expr {$y - 6.2}]] top
 
     # Place the replica pair as a common-centroid quad in an RTAIL well, dummies at the row ends
-    set terminals {}
-    set y1 [expr {$top + 9 * 0.6 + 6.2}]
-    set lower [mos_row {mrd0 mra0 mrb0 mrd1} pfet_01v8 10 1 $left $y1]
-    lappend terminals {*}[mos_terminals [lindex $lower 1] RTAIL RA TAPH RTAIL]
-    lappend terminals {*}[mos_terminals [lindex $lower 2] RTAIL RB TAPL RTAIL]
-    foreach device [list [lindex $lower 0] [lindex $lower 3]] {
-        lappend terminals {*}[mos_terminals $device RTAIL RTAIL RTAIL RTAIL]
+    set floor $top
+    set rows {}
+    foreach names {{mrd0 mra0 mrb0 mrd1} {mrd2 mrb1 mra1 mrd3}} drains {{RA RB} {RB RA}} gates {{TAPH TAPL} {TAPL TAPH}} {
+        set terminals {}
+        set row_y [expr {$floor + 9 * 0.6 + 6.2}]
+        set row [mos_row $names pfet_01v8 10 1 $left $row_y]
+        foreach index {1 2} drain $drains gate $gates {
+            lappend terminals {*}[mos_terminals [lindex $row $index] RTAIL $drain $gate RTAIL]
+        }
+        foreach device [list [lindex $row 0] [lindex $row 3]] {
+            lappend terminals {*}[mos_terminals $device RTAIL RTAIL RTAIL RTAIL]
+        }
+        lassign [tracks_to_spines $terminals [expr {$row_y + 6.2}] [expr {$row_y - 6.2}]] floor
+        lappend rows $row
     }
-    lassign [tracks_to_spines $terminals [expr {$y1 + 6.2}] [expr {$y1 - 6.2}]] high
-    set terminals {}
-    set y2 [expr {$high + 9 * 0.6 + 6.2}]
-    set upper [mos_row {mrd2 mrb1 mra1 mrd3} pfet_01v8 10 1 $left $y2]
-    lappend terminals {*}[mos_terminals [lindex $upper 1] RTAIL RB TAPL RTAIL]
-    lappend terminals {*}[mos_terminals [lindex $upper 2] RTAIL RA TAPH RTAIL]
-    foreach device [list [lindex $upper 0] [lindex $upper 3]] {
-        lappend terminals {*}[mos_terminals $device RTAIL RTAIL RTAIL RTAIL]
-    }
-    lassign [tracks_to_spines $terminals [expr {$y2 + 6.2}] [expr {$y2 - 6.2}]] top
+    set top $floor
+    lassign $rows lower upper
     set first [lindex $lower 0]
     set last [lindex $upper end]
     rect nwell [dict get $first left] [dict get $first ring_bottom] [dict get $last right] [dict get $last ring_top]
