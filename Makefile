@@ -25,9 +25,9 @@ build/xschem/%.spice: xschem/%.sch
 
 # Draw the sense amplifier's leaves in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/inject.mag build/layout/tia.mag build/layout/trim_dac.mag
+layout: build/layout/inject.mag build/layout/tia.mag build/layout/trim_dac.mag build/layout/bias.mag
 
-build/layout/inject.mag build/layout/tia.mag build/layout/trim_dac.mag &: layout/sense_amp.tcl
+build/layout/inject.mag build/layout/tia.mag build/layout/trim_dac.mag build/layout/bias.mag &: layout/sense_amp.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_amp.tcl </dev/null
 
 # Picture of the drawn core for the documents

@@ -18,13 +18,34 @@ cload out 0 300f
 .control
 set num_threads=1
 
+* Converge each operating point to a fraction of a microvolt. At the default reltol of 1e-3 Newton
+* may stop up to 0.3 mV from the solution at the 0.3 V plate, which reads as a false trim step.
+option reltol=1e-6
+
 * sweep every code
 let offset = vector(128)
 let unit_vsd = 10
+let vsup = 0
+* Solve once at the default code for the supply's value, then set each code by altering the bit
+* sources: no reset, so the deck is expanded once and the mismatch sample is the same for every code
 let i = 0
+op
+let const.vsup = v(vdd)
 while i < 128
-  alterparam code = $&i
-  reset
+  let bit = const.vsup * (floor(i / 64) - 2 * floor(i / 128))
+  alter v6 dc = $&bit
+  let bit = const.vsup * (floor(i / 32) - 2 * floor(i / 64))
+  alter v5 dc = $&bit
+  let bit = const.vsup * (floor(i / 16) - 2 * floor(i / 32))
+  alter v4 dc = $&bit
+  let bit = const.vsup * (floor(i / 8) - 2 * floor(i / 16))
+  alter v3 dc = $&bit
+  let bit = const.vsup * (floor(i / 4) - 2 * floor(i / 8))
+  alter v2 dc = $&bit
+  let bit = const.vsup * (floor(i / 2) - 2 * floor(i / 4))
+  alter v1 dc = $&bit
+  let bit = const.vsup * (i - 2 * floor(i / 2))
+  alter v0 dc = $&bit
   op
   let const.offset[i] = 1000 * (v(sens) - v(vcm))
   * track the lowest unit drain

@@ -307,12 +307,16 @@ matches them to the kit's subcircuits.
 Trim step row: attempts
 -----------------------
 
-trim_step_max has been missed in two recorded attempts. The first cut read 0.92 mV at ss_cold
+trim_step_max was missed in two recorded attempts. The first cut read 0.92 mV at ss_cold
 (steering switches starved the pfet units, R17). The rebuilt DAC with nfet unit sinks, three
-thermometer MSBs and a 2-unit replica meets every trim row on the schematic at all three corners
-over six samples (0.156 mV at most) and reads 0.204 mV on one extracted sample at tt. A third
-attempt needs a larger replica or a larger V_unit, which the supply and tracking budgets must
-absorb.
+thermometer MSBs and a 2-unit replica met every trim row on the schematic at all three corners
+over six samples (0.156 mV at most) and read 0.204 mV on one extracted sample at tt, from the sweep
+that expanded its deck again at every code. With the deck expanded once (see "Operating points of
+the trim searches") and the DAC's switch drains on buses, the extracted sweep at tt over six samples
+reads 0.130 to 0.155 mV (signoff sim signoff/readout.toml trimsweep --corner tt --samples 6, all
+four drawn leaves extracted). The layout changed between the two runs, so the extracted devices
+are numbered differently and the samples are other draws; the cause of the 0.204 mV reading was not
+traced further. The CI run of the sign-off holds the row at every corner.
 
 Circuit fault hidden by the extracted tia
 -----------------------------------------
@@ -322,3 +326,52 @@ tia was drawn, the channel's sign-off simulated its extracted layout, so the fau
 34.2 Hz at ff_hot and was no longer caught. The patch now widens the switch in the schematic and in
 the drawing alike, as a designer's change would, and dcpath reads 86.5 Hz at ff_hot
 (signoff sim dcpath on the patched copy, extracted).
+
+Operating points of the trim searches
+-------------------------------------
+
+With the trim DAC extracted, a trim run took tens of minutes, which kept the DAC on its schematic in
+the channel's sign-off. Two causes, read from ngspice's own timing (rusage) on the three-amplifier
+deck: each code was set by alterparam and reset, which expands the deck again (50 to 120 s for the
+three amplifiers), and Newton's method failed from zero on every operating point of the high-gain
+loop, so each one fell back to dynamic gmin stepping (about 700 iterations). Fix: the bit sources
+are altered, with no reset, so the deck is expanded once and the mismatch sample is kept; and
+spice/sense_amp.spice gives starting guesses (.nodeset) for the amplifier's main nodes, with which
+an operating point takes 10 to 65 iterations. The solutions do not move: at tt the plate read
+-1.63313 mV with and without them. The extracted trim sweep at tt fell from 9 to 2 minutes.
+
+Trim readings at -40 C
+----------------------
+
+The CI run of the previous revision ended SIGNOFF FAIL: at ss_cold sample 3 the trim program's
+reading at -40 C failed in Newton's method, both gmin steppings and source stepping, and ngspice
+fell back to a transient operating point, which the program refuses (the plate read 410 mV there,
+not settled). Cause: out of reset the plate's only DC path is the pseudo-resistor, whose conductance
+below 0 C is under the simulator's gmin of 1e-15 S, so the operating point is ill-posed. Fix: the
+trim program reads each amplifier in reset, a follower driving its own plate, as the trim sweep
+already did; the plate then sits at VCM plus the amplifier's input offset, which is what the field
+sees. On that sample's deck the two readings at 27 C agree within 1.3 uV, and at -40 C the reading
+in reset solves (by hand with ngspice on the deck that trim.tcl writes).
+
+Reset loop and the trim DAC's wiring
+------------------------------------
+
+With the trim DAC extracted, the reset follower's phase margin at ff_hot fell from 50.5 to 39.3
+degrees (signoff sim loop at ff_hot, with and without the DAC's layout key). First cause: each
+steering switch's drain reached the TRIMA or TRIMB spine by its own track beside the unit nodes'
+tracks, which put 150 fF of wiring on each first-stage output. The drains now join on two short
+metal1 buses by the switch row (31 fF each), which gained 2.3 degrees (41.6 at ff_hot, 46.5 at
+ss_cold, 55.3 at tt). The rest: each unit-drain net (SEG1 to SEG7, BIT0 to BIT3) carries 200 to
+234 fF of array wiring, and the on-switches hang it on the first-stage outputs, about 1.2 pF a
+side. Not fixed yet: the array's buses need shortening, or the steering switches need to work as
+cascodes so that the outputs do not see the unit nodes.
+
+Bias block drawn
+----------------
+
+The sense amplifier's own row in signoff/sense_amp.toml could not be judged as extracted while the
+bias block, which feeds its bench, was a schematic. The bias block is now drawn in
+layout/sense_amp.tcl (the nfet mirror's copies in mirror order about the row's centre, dummies at
+the ends) and is DRC-clean and LVS-matched; the row then reads 0.132 to 0.135 mV over the three
+corners (signoff run signoff/sense_amp.toml --only spec).
+

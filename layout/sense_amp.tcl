@@ -1154,18 +1154,32 @@ proc draw_trim_dac {} {
         lappend names mda$bit mdb$bit
         lappend nets [list BIT$bit TRIMA D${bit}B] [list BIT$bit TRIMB D$bit]
     }
+    # The drains join on two metal1 buses just above the row, which leave by one track each: the
+    # first-stage outputs then carry no long track beside the unit nodes' tracks, which gave
+    # them 150 fF each and cost the reset loop 11 degrees at ff_hot
+    set bus_y [dict create TRIMA [expr {$y + 2.2}] TRIMB [expr {$y + 2.8}]]
     set switches {}
     foreach name $names net $nets {
         set x [expr {$x + 2.6}]
         lassign $net source drain gate
         set device [mos $name nfet_01v8 0.42 0.15 $x $y]
         set more [mos_terminals $device $source $drain $gate VSS gb]
+        lassign [lindex $more 1] drain_x drain_y
+        via1 $drain_x $drain_y
+        vwire metal2 $drain_x $drain_y [dict get $bus_y $drain] 0.14
+        via1 $drain_x [dict get $bus_y $drain]
+        set more [lreplace $more 1 1]
         if {$switches ne ""} {set more [lrange $more 0 end-1]}
         lappend terminals {*}$more
         lappend switches $device
     }
     join_rings $switches
-    lassign [tracks_to_spines $terminals [expr {$y + 1.6}] [expr {$y - 1.6}]] top
+    set first_x [expr {[lindex [dict get [lindex $switches 0] d] 0] - 0.2}]
+    foreach net {TRIMA TRIMB} end_x [list [expr {$x + 1.2}] [expr {$x + 1.8}]] {
+        hwire metal1 [dict get $bus_y $net] $first_x $end_x 0.23
+        lappend terminals [list $end_x [dict get $bus_y $net] $net h up]
+    }
+    lassign [tracks_to_spines $terminals [expr {$y + 2.8}] [expr {$y - 1.6}]] top
 
     # Place the decoder's kit standard cells in one row between tap cells
     set y [expr {$top + 2 * 0.6 + 0.5}]
@@ -1214,6 +1228,68 @@ proc draw_trim_dac {} {
     finish_cell trim_dac
 }
 
+# ---- bias: the reference mirror and its copies ----
+
+# Take a row's terminals down to the spines: the first device brings its ring, the others' rings
+# are joined to it
+proc row_terminals {devices nets} {
+    set terminals {}
+    foreach device $devices net $nets {
+        set more [mos_terminals $device {*}$net]
+        if {$terminals ne ""} {set more [lrange $more 0 end-1]}
+        lappend terminals {*}$more
+    }
+    return $terminals
+}
+
+proc draw_bias {} {
+    start_cell bias
+    set ::spine_x [dict create]
+    set ::spine_low [dict create]
+    set ::spine_high [dict create]
+    set spine_nets {VSS VDD IBIAS IB_AMPP IB_AMPN IB_TRIMP IB_TRIMN IB_DEMOD PDEMOD}
+    set index 0
+    foreach net $spine_nets {
+        dict set ::spine_x $net [expr {$index * 0.8}]
+        incr index
+    }
+    set left [expr {[llength $spine_nets] * 0.8 + 3.0}]
+
+    # The nfet mirror, 4/16 units: the outputs in mirror order about the row's centre so that a
+    # gradient along the row moves every copy as it moves the reference, a dummy at each end
+    set names {mnd0 min0 map0 man0 md0 mtp mtn md1 man1 map1 min1 mnd1}
+    set drains {VSS IBIAS IB_AMPP IB_AMPN PDEMOD IB_TRIMP IB_TRIMN PDEMOD IB_AMPN IB_AMPP IBIAS VSS}
+    set y [expr {-1.0 + 25 * 0.6 + 3.2}]
+    set devices [mos_row $names nfet_01v8 4 16 $left $y]
+    join_rings $devices
+    set nets {}
+    foreach drain $drains {
+        if {$drain eq "VSS"} {lappend nets {VSS VSS VSS VSS}} else {lappend nets [list VSS $drain IBIAS VSS]}
+    }
+    lassign [tracks_to_spines [row_terminals $devices $nets] [expr {$y + 3.2}] [expr {$y - 3.2}]] top
+
+    # The demodulator's pfet mirror, 10/1 units, the diode between its two outputs
+    set y [expr {$top + 11 * 0.6 + 6.2}]
+    set devices [mos_row {mpd0 mdo0 mdp mdo1 mpd1} pfet_01v8 10 1 $left $y]
+    join_wells $devices
+    join_rings $devices
+    set nets {{VDD VDD VDD VDD} {VDD IB_DEMOD PDEMOD VDD} {VDD PDEMOD PDEMOD VDD}
+        {VDD IB_DEMOD PDEMOD VDD} {VDD VDD VDD VDD}}
+    tracks_to_spines [row_terminals $devices $nets] [expr {$y + 6.2}] [expr {$y - 6.2}]
+
+    # Label the ports a little above the spines' top ends, clear of the vias
+    set ports {VDD VSS IBIAS IB_AMPP IB_AMPN IB_TRIMP IB_TRIMN IB_DEMOD}
+    foreach net $ports {
+        spine_reach $net [expr {[dict get $::spine_high $net] + 1.0}]
+    }
+    draw_spines
+    foreach net $ports {
+        port_label $net metal3 [dict get $::spine_x $net] [dict get $::spine_high $net]
+    }
+
+    finish_cell bias
+}
+
 # Draw every leaf into the build folder
 set out build/layout
 file delete -force $out
@@ -1223,7 +1299,8 @@ addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 draw_inject
 draw_tia
 draw_trim_dac
-foreach cell {inject tia trim_dac} {
+draw_bias
+foreach cell {inject tia trim_dac bias} {
     load $cell
     select top cell
     drc check

@@ -2,7 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set benches {loop dcpath noise intloop demodoff adc startup}
+set benches {loop dcpath noise intloop demodoff adc startup trimsweep}
 set corners {ss_hot ff_cold ff_hot_low sf fs ff_rc_high ss_rc_low}
 set out build/signoff/crossings
 set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 6}]
@@ -27,7 +27,7 @@ set handle [open $table_file]
 set table [string trimright [read $handle]]
 close $handle
 set revision [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain -- xschem spice benches signoff]] ne "" ? " with local changes" : ""}]
+set dirty [expr {[string trim [exec git status --porcelain -- xschem spice benches signoff layout trim tools]] ne "" ? " with local changes" : ""}]
 
 set handle [open doc/crossings.rst w]
 puts $handle "Crossings\n========="
@@ -58,12 +58,31 @@ puts $handle "::"
 puts $handle ""
 puts $handle "   [join $command]"
 puts $handle ""
-puts $handle "Every row that these benches print is judged by signoff at each crossing. A row marked missed"
-puts $handle "is kept as a case in signoff/pending or mended, as doc/design_notes.rst says."
+puts $handle "signoff judges the rows that hold without mismatch samples at each crossing, in the table"
+puts $handle "below. A row marked missed is kept as a case in signoff/pending or mended, as"
+puts $handle "doc/design_notes.rst says."
 puts $handle ""
 puts $handle "::"
 puts $handle ""
 foreach line [split $table \n] {
+    puts $handle "   $line"
+}
+
+# List every figure printed at each crossing, since the rows held over mismatch (the trim sweep's
+# and the demodulator's offset) have no line in the table when the crossings run without samples
+set figures [lsearch -all -inline -regexp [split $log \n] "^([join $benches |]) ([join $corners |]): "]
+if {[llength $figures] != [llength $benches] * [llength $corners]} {
+    puts "expected [expr {[llength $benches] * [llength $corners]}] lines of figures in the log, found [llength $figures]"
+    exit 1
+}
+puts $handle ""
+puts $handle "The figures that each bench printed at each crossing, with the trim sweep's limits of at most"
+puts $handle "-6 mV and at least 6 mV of reach, steps of at most 0.2 mV and no step below 0, and the"
+puts $handle "demodulator's offset of at most 1 LSB:"
+puts $handle ""
+puts $handle "::"
+puts $handle ""
+foreach line [lsort $figures] {
     puts $handle "   $line"
 }
 close $handle

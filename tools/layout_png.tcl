@@ -2,7 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set leaves {tia trim_dac inject}
+set leaves {tia trim_dac inject bias}
 set gds build/layout/core_plot.gds
 set png doc/sense_amp_layout.png
 

@@ -21,15 +21,13 @@ proc trim::write_deck {path header netlist root} {
     puts $deck ".include $netlist"
     puts $deck ".temp 27"
     puts $deck ".include [file join $root spice sense_amp.spice]"
-    puts $deck ".param codep=64 coden=64 codel=64"
-    puts $deck ".func trimbit(code, k) {floor(code / 2^k) - 2 * floor(code / 2^(k + 1))}"
     puts $deck "vdd vdd 0 $vdd"
     puts $deck "vss vss 0 0"
     puts $deck "vcm vcm 0 0.3"
     puts $deck "vref vref 0 0.6"
     puts $deck "vlarge vcm_large vcm $large_offset"
-    puts $deck "vrst rst 0 0"
-    puts $deck "vrstb rstb 0 $vdd"
+    puts $deck "vrst rst 0 $vdd"
+    puts $deck "vrstb rstb 0 0"
     puts $deck "voff injoff 0 0"
     puts $deck "vofb injoffb 0 $vdd"
     puts $deck "ibias vdd ibias 5u"
@@ -43,7 +41,7 @@ proc trim::write_deck {path header netlist root} {
     foreach {name vcm_node} {p vcm n vcm l vcm_large} {
         set pins {}
         for {set k 6} {$k >= 0} {incr k -1} {
-            puts $deck "vt${name}$k t${name}$k 0 {$vdd * trimbit(code$name, $k)}"
+            puts $deck "vt${name}$k t${name}$k 0 dc [bit_voltage 64 $k]"
             lappend pins t${name}$k
         }
         puts $deck "xamp$name vdd vss ib_amp$name ib_trim$name $vcm_node vref $vcm_node sens$name out$name\
@@ -51,6 +49,22 @@ proc trim::write_deck {path header netlist root} {
     }
     puts $deck ".end"
     close $deck
+}
+
+# The voltage of bit k of a trim code
+proc trim::bit_voltage {code k} {
+    variable vdd
+    expr {(($code >> $k) & 1) ? $vdd : 0}
+}
+
+# The commands that set one amplifier's code: its bit sources are altered, with no reset, so the
+# deck is expanded once and the mismatch sample stays the same for the whole search
+proc trim::code_commands {name code} {
+    set commands {}
+    for {set k 6} {$k >= 0} {incr k -1} {
+        lappend commands "alter vt${name}$k dc = [bit_voltage $code $k]"
+    }
+    return $commands
 }
 
 # Send commands and collect ngspice's answer up to a marker
@@ -78,8 +92,10 @@ proc trim::exchange {commands} {
 }
 
 # Solve the operating point and read an amplifier's offset in volts.
-# The plate's own voltage is read, not OUT, because below 0 C the pseudo-resistor passes so
-# little current that OUT - SENS is set by junction leakage, while the field sees only SENS.
+# The amplifiers are held in reset, each a follower driving its own plate, so the plate sits at
+# VCM plus the amplifier's input offset, which is what the field sees. Out of reset the plate's
+# only DC path is the pseudo-resistor: below 0 C it passes so little current that the operating
+# point is set by junction leakage and gmin, and at ss_cold no method of ngspice's solves it.
 proc trim::offset {name} {
     variable plot
     set lines [exchange [list op "echo TRIMPLOT \$curplot" \
@@ -115,9 +131,8 @@ proc trim::offset {name} {
 }
 
 # Set one amplifier's code and read its offset at 27 C
-# A reset reloads the deck, so the temperature is set again after it.
 proc trim::offset_at {name code} {
-    exchange [list "alterparam code$name = $code" reset "option temp=27"]
+    exchange [code_commands $name $code]
     puts "  amplifier $name code $code"
     set value [offset $name]
     puts "  amplifier $name code $code offset [format %.1f [expr {$value * 1e6}]] uV"
@@ -150,7 +165,9 @@ proc trim::main {} {
     # Start one ngspice for the whole search so that the mismatch sample is kept
     set ngspice [open "|ngspice -p $deck 2>@1" r+]
     fconfigure $ngspice -buffering line
-    exchange [list "set num_threads=1" "option temp=27"]
+    # Converge to a fraction of a microvolt: at the default reltol Newton may stop up to 0.3 mV
+    # from the solution at the plate
+    exchange [list "set num_threads=1" "option temp=27" "option reltol=1e-6"]
 
     # Search each amplifier at 27 C
     set codes {}
@@ -158,7 +175,7 @@ proc trim::main {} {
     foreach name {p n l} {
         puts "searching amplifier $name"
         lassign [search [list trim::offset_at $name]] code value
-        exchange [list "alterparam code$name = $code" reset "option temp=27"]
+        exchange [code_commands $name $code]
         dict set codes $name $code
         puts "amplifier $name trimmed to code $code"
     }
