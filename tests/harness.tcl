@@ -1,5 +1,7 @@
 # Test helpers
 
+fconfigure stdout -buffering line
+
 set test_passed 0
 set test_failed 0
 

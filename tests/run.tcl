@@ -5,19 +5,43 @@ set passed 0
 set failed 0
 set misses {}
 
-# Run each test file and add up its counts
+# Run each test file, print its lines as they come and add up its counts
 foreach file [lsort [glob -directory $here *_test.tcl]] {
-    puts "== [file tail $file]"
-    set output [exec tclsh $file 2>@1]
-    puts $output
-    if {![regexp {(\d+) passed, (\d+) failed\s*$} $output -> file_passed file_failed]} {
-        puts "no closing count from [file tail $file]"
-        incr failed
-        continue
+    set name [file tail $file]
+    puts "== $name"
+    set channel [open |[list tclsh $file 2>@1]]
+    set last ""
+    while {[gets $channel line] >= 0} {
+        puts $line
+        if {[string match "FAIL *" $line]} {
+            lappend misses "$name: [string range $line 5 end]"
+        }
+        if {[string trim $line] ne ""} {
+            set last $line
+        }
     }
-    incr passed $file_passed
-    incr failed $file_failed
+    set counted [regexp {^(\d+) passed, (\d+) failed\s*$} $last -> file_passed file_failed]
+    if {[catch {close $channel} message]} {
+        puts "$name stopped with an error: $message"
+        lappend misses "$name: stopped with an error"
+        incr failed
+    } elseif {!$counted} {
+        puts "no closing count from $name"
+        lappend misses "$name: no closing count"
+        incr failed
+    }
+    if {$counted} {
+        incr passed $file_passed
+        incr failed $file_failed
+    }
 }
 
+# List every miss again at the end
+if {[llength $misses] > 0} {
+    puts "misses:"
+    foreach miss $misses {
+        puts "  $miss"
+    }
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -72,11 +72,13 @@ that every failing item is listed in `signoff/pending`.
 |---|---|
 | `make sim` | builds the netlists, the layout and the controller, then converts +6.4 and -6.4 kV/m on the whole channel at typical and prints both codes |
 | `make layout` | draws the sense amplifier's leaves (tia, trim_dac, inject) in Magic into `build/layout` |
+| `make test` | builds everything and runs `tests/run.tcl`: the code decoder, the trim program, and the figures of the bench decks, whose own control blocks are run on stand-in circuits from `tests/cases` with known answers |
 | `make check` | builds everything, runs the project's tests, runs `signoff run` on `signoff/readout.toml` and `signoff/sense_amp.toml` side by side and prints `signoff/pending` |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.rst` (about an hour on 2 cores) |
 | `make picture` | renders the drawn core into `doc/sense_amp_layout.png` |
 
-CI runs `bash .ci/run`, which checks the tools and calls `make check`.
+CI runs `bash .ci/run`, which checks the tools and calls `make check`. A test case that fails stays in
+and is listed again under `misses:` at the end of `make test`.
 
 ## Layout
 
