@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/readout.toml
 CONFIGS  := signoff/readout.toml signoff/sense_amp.toml
 
-.PHONY: all build netlists rtl layout test sim check signoff pending crossings picture clean
+.PHONY: all build netlists rtl layout test sim flow check signoff pending crossings picture clean
 
 all: build
 
@@ -47,6 +47,10 @@ test: build
 # Convert +6.4 and -6.4 kV/m on the whole channel at typical
 sim: build
 	signoff sim $(CONFIG) field --corner tt
+
+# Run the controller through the stock OpenROAD flow and print its slack and violations
+flow:
+	tclsh flow/flow.tcl
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status

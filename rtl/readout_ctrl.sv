@@ -179,7 +179,14 @@ module readout_ctrl (
     // Clock the comparator in the low half of CLK while converting
     // It is also clocked in reset and while sampling, because its output latch can power up
     // half-set and spoil the first decision.
-    assign cmp_clk = (sar_busy | adc_sample | ~rst_sync) & ~clk;
+    // The enable passes while CLK is high and is held while CLK is low, so an enable that moves
+    // at a CLK edge can't cut or stretch a pulse. The latch is written here rather than taken from
+    // the kit's sky130_fd_sc_hd__dlclkp, whose model would add the kit's primitives and cell
+    // library to every Icarus and d_cosim build.
+    logic cmp_enable;
+    always_latch
+        if (clk) cmp_enable <= sar_busy | adc_sample | ~rst_sync;
+    assign cmp_clk = cmp_enable & ~clk;
 
     // Hold the amplifiers in reset until a DEMOD edge
     // At that edge both plates hold C0, so the charge that reset leaves behind is the same on

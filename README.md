@@ -75,6 +75,7 @@ that every failing item is listed in `signoff/pending`.
 | `make check` | builds everything, runs the project's tests, runs `signoff run` on `signoff/readout.toml` and `signoff/sense_amp.toml` side by side and prints `signoff/pending` |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.rst` (about an hour on 2 cores) |
 | `make picture` | renders the drawn core into `doc/sense_amp_layout.png` |
+| `make flow` | runs the controller through the kit's stock OpenROAD flow in `build/flow` (about 2 minutes on 2 cores) and prints its worst setup slack at the slow corner, its worst hold slack and its routing and antenna violations |
 
 CI runs `bash .ci/run`, which checks the tools and calls `make check`.
 
