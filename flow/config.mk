@@ -13,6 +13,8 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 520800
 
 # Time and repair at the slow and fast corners
+# They are the kit's extremes (ss at 1.60 V and 100 C, ff at 1.95 V and -40 C), which lie beyond
+# the channel's 1.7 to 1.9 V and -40 to 85 C.
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
