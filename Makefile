@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/readout.toml
 CONFIGS  := signoff/readout.toml signoff/sense_amp.toml
 
-.PHONY: all build netlists rtl layout test sim flow check signoff pending crossings picture clean
+.PHONY: all build netlists rtl layout test sim flow logic check signoff pending crossings picture datasheet clean
 
 all: build
 
@@ -34,6 +34,10 @@ build/layout/inject.mag build/layout/tia.mag build/layout/trim_dac.mag build/lay
 picture: layout
 	tclsh tools/layout_png.tcl
 
+# Datasheet tables from the last sign-off run of each configuration
+datasheet:
+	tclsh tools/datasheet.tcl build/signoff/readout/spec/values.csv build/signoff/sense_amp/spec/values.csv "the sign-off run of both configurations (make check)"
+
 # Compile the controller for d_cosim
 rtl: build/rtl/readout_ctrl.vvp
 
@@ -51,6 +55,10 @@ sim: build
 # Run the controller through the stock OpenROAD flow and print its slack and violations
 flow:
 	tclsh flow/flow.tcl
+
+# Run the controller and the model through the logic bench in Icarus
+logic:
+	tclsh benches/logic.tcl
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status

@@ -18,9 +18,10 @@ cload out 0 300f
 .control
 set num_threads=1
 
-* Converge each operating point to a fraction of a microvolt. At the default reltol of 1e-3 Newton
-* may stop up to 0.3 mV from the solution at the 0.3 V plate, which reads as a false trim step.
-option reltol=1e-6
+* Converge each operating point to a few microvolts. At the default reltol of 1e-3 Newton may stop
+* up to 0.3 mV from the solution at the 0.3 V plate, which reads as a false trim step; at 1e-6 the
+* three-amplifier trim deck no longer converges.
+option reltol=1e-4
 
 * sweep every code
 let offset = vector(128)

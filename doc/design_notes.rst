@@ -375,3 +375,27 @@ layout/sense_amp.tcl (the nfet mirror's copies in mirror order about the row's c
 the ends) and is DRC-clean and LVS-matched; the row then reads 0.132 to 0.135 mV over the three
 corners (signoff run signoff/sense_amp.toml --only spec).
 
+Convergence of the trim readings
+--------------------------------
+
+The starting guesses let Newton's method stop within its default tolerance (reltol 1e-3), which at
+the 0.3 V plate is 0.3 mV. At the ss_hot crossing the trim sweep then read a step of 0.419 mV
+between codes 27 and 28, the same in either sweep direction, and 0.135 mV with reltol 1e-6. At
+1e-6 the three-amplifier trim deck failed every operating point (all methods, then a transient
+operating point, which the trim program refuses), so the CI run of that revision was stopped. At
+1e-5 one trim run (ff_hot sample 1) and one sweep (ss_cold sample 2) still fell back to a transient
+operating point, which in the sweep deck passes silently and read a false step of 0.38 mV. Both
+cases pass at 1e-4, which bounds the error at about 30 uV (signoff sim trim at ff_hot and
+trimsweep at ss_cold, two samples each). The trim program and the sweep now use reltol 1e-4; the
+whole sign-off has not been run at it yet.
+
+Logic bench
+-----------
+
+benches/logic_tb.sv runs the controller with the model at nominal values in Icarus, and
+benches/logic_checks.sv checks every half-period's phases. By hand, five slips in copies of the
+controller were each caught (12 slots, a half-period limit of 50 CLK, a 3-CLK dump, ENN taken from
+the wrong SEL bit, the amplifiers released without a DEMOD edge), and a register left without its
+reset was counted as unknown outputs. The first version flagged the half after a second reset,
+where no conversion runs; the checks now restart their count of whole halves at each reset.
+

@@ -165,9 +165,9 @@ proc trim::main {} {
     # Start one ngspice for the whole search so that the mismatch sample is kept
     set ngspice [open "|ngspice -p $deck 2>@1" r+]
     fconfigure $ngspice -buffering line
-    # Converge to a fraction of a microvolt: at the default reltol Newton may stop up to 0.3 mV
-    # from the solution at the plate
-    exchange [list "set num_threads=1" "option temp=27" "option reltol=1e-6"]
+    # Converge to a few microvolts: at the default reltol Newton may stop up to 0.3 mV from the
+    # solution at the plate, and at 1e-6 this deck no longer converges
+    exchange [list "set num_threads=1" "option temp=27" "option reltol=1e-4"]
 
     # Search each amplifier at 27 C
     set codes {}

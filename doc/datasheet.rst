@@ -1,0 +1,154 @@
+tolfield-readout datasheet
+==========================
+
+tolfield-readout is the readout IP of an electrostatic field-meter chip, on SKY130 at 1.8 V. A
+resonant MEMS shutter modulates the capacitance between the field and two sense plates in antiphase
+at 15 kHz. Two matched sense amplifiers hold the plates at a virtual ground of 0.3 V, an
+integrate-and-dump demodulator adds one half-period and subtracts the other, and a 10-bit SAR ADC
+gives you one two's-complement code a shutter period. One code is 50 uV at a plate, or 25 V/m across
+the 2 um shutter gap, so full scale is +-12.8 kV/m.
+
+Any offset at a plate reads as a false field (150 uV reads as 75 V/m), so each amplifier has a 7-bit
+trim DAC into its first-stage load. The DAC's unit current follows the input pair's gm through a
+replica pair, so a code stays close to a fixed input voltage over process and temperature, and a
+code found at 27 C holds at -40 and 85 C.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.8 V, from 1.7 to 1.9 V
+   * - IBIAS
+     - input
+     - 5 uA bias current into the IP
+   * - VCM
+     - input
+     - 0.3 V, the plates' virtual ground and the shutter's potential
+   * - VREF
+     - input
+     - 0.6 V, the ADC's full scale, the demodulator's output common mode and the trim's scale
+   * - SENSP, SENSN
+     - input
+     - sense plates, about 4.2 pF each outside the IP
+   * - TEST, INJ, VINJ
+     - input
+     - injection enable, tester square wave, injection level
+   * - SEL1, SEL0
+     - input
+     - offset reading: 00 both amplifiers, 01 P alone, 10 N alone, 11 both demodulator inputs on VCM
+   * - TRIMP6..0, TRIMN6..0
+     - input
+     - trim codes, offset binary (64 is the middle)
+   * - CLK
+     - input
+     - 1.92 MHz, 128 times the shutter frequency
+   * - DEMOD
+     - input
+     - demodulation reference, high while the P plate's capacitance is above C0
+   * - RST_N
+     - input
+     - reset, active low
+   * - DOUT9..0, VALID
+     - output
+     - two's-complement code, and one VALID pulse a shutter period
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply
+     - 1.7 to 1.9 V
+   * - temperature
+     - -40 to 85 C
+   * - shutter frequency
+     - 15 kHz, at most 16 kHz (each half-period must last 60 CLK or more)
+   * - source capacitance
+     - 4.2 pF from each plate to VSS, 200 fF of shutter rest capacitance
+   * - IBIAS, VCM, VREF
+     - 5 uA, 0.3 V and 0.6 V from the tester or the chip's reference
+
+Electrical characteristics
+--------------------------
+
+The table is written by ``make datasheet`` from the values that the sign-off run leaves in
+``build/signoff/readout/spec/values.csv`` and ``build/signoff/sense_amp/spec/values.csv``. The
+netlist column says where each figure comes from: extracted means that the sense amplifier's drawn
+leaves (tia, trim_dac, inject) and the bias block are simulated from their extracted layouts
+(capacitance only) and the demodulator and ADC from their schematics; schematic means that some
+block of the bench is still a schematic; model means the real-number model.
+
+The table has not been written yet, because ``make datasheet`` needs a whole sign-off run of this
+revision and none has been made. Until then the README's results table gives the figures with the
+runs that made them.
+
+Operation
+---------
+
+Each half-period starts at a DEMOD edge, which the controller synchronises in two flip-flops. After
+a guard of 6 CLK, the demodulator samples the difference of the two amplifier outputs in 13 slots of
+4 CLK and adds it to its integrator, with a positive sign in the half where DEMOD is high and a
+negative sign in the other. The demodulator's amplifier is chopped between the two halves, so its
+own offset cancels, and equal slot counts make it blind to DC at its input. At the end of the
+negative half the integrator holds, the ADC samples the held output, and the integrator is dumped
+at the start of the next positive half. The conversion takes the first 10 CLK of that half, and DOUT
+is valid when VALID rises one CLK later. A positive field gives a positive code.
+
+A half-period shorter than 60 CLK withholds that period's VALID rather than losing a slot.
+
+Reset
+~~~~~
+
+Hold RST_N low for at least 100 us after VDD and VREF are valid, and after every change of a trim
+code or SEL. While RST_N is low, both amplifiers are followers of their own plates and the trim bias
+filter is bypassed so that it settles. After RST_N rises, the amplifiers stay in reset until the
+next DEMOD edge, so that no differential charge is stored, and the first conversion covers the first
+whole period that starts at a rising DEMOD edge. Discard that first code after a code or SEL change,
+because a trim change of dVos moves about 62 times dVos through Cf, which the pseudo-resistor takes
+seconds to remove without the reset.
+
+Test mode and offset reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With TEST high, a 50 fF capacitor on each plate is switched between VCM and VINJ by the tester's
+square wave INJ, in phase on the P plate and in antiphase on the N plate. A step of VINJ - VCM =
+40 mV injects 2 fC, which gives about 266 codes. With TEST low both capacitors are held at VCM.
+
+SEL picks what the demodulator reads. With SEL = 01 or 10 the other amplifier's output is replaced by
+VCM, so the code reads one amplifier's offset at 100 uV a code. With SEL = 11 both demodulator inputs
+are on VCM and the code is the channel's own zero, which you subtract from the other readings.
+
+Trimming
+~~~~~~~~
+
+The trim codes are found at 27 C and kept over temperature. ``trim/trim.tcl`` searches them from DC
+readings of each plate against VCM in ngspice, with the amplifiers in reset as followers of their
+own plates. On a tester you read the offsets through the channel:
+
+1. Set TEST low, SEL = 11, pulse RST_N, discard one conversion and average the next ones: this is
+   the zero code.
+2. Set SEL = 01, choose a code for TRIMP, pulse RST_N, discard one conversion and average at least
+   256 conversions. Subtract the zero code. One conversion carries about 180 uV rms of noise, so
+   fewer conversions do not resolve the 130 uV trim step.
+3. Search TRIMP by halving, from 64, towards the code whose reading is nearest zero.
+4. Repeat with SEL = 10 for TRIMN.
+5. Set TEST high and read the gain from two injected conversions to scale the readings.
+
+The channel-mode trim program that does this on the model is not built yet.
+
+Main curves
+-----------
+
+.. figure:: sense_amp_layout.png
+
+   The drawn core: tia, trim_dac, inject and the bias block, from ``make picture``.

@@ -23,43 +23,41 @@ input voltage over temperature and process.
 
 ## Results
 
-The channel's rows are judged by `signoff run signoff/readout.toml`, which simulates the tia and
-inject from their extracted layouts and every other block from its schematic. The trim DAC is
-drawn and passes DRC and LVS, but the channel's sign-off simulates its schematic (see
-`signoff/pending`). Each figure below names its run and its netlist: E is extracted (tia and
-inject drawn, the rest schematic), S is every block from its schematic. Rows with mismatch give the
-worst of 12 fixed-seed samples (offset), or 6 (trim, demodulator offset). Rows that miss are listed
-in `signoff/pending`.
+The channel's rows are judged by `signoff run signoff/readout.toml`, which simulates the tia, the
+trim DAC, inject and the bias block from their extracted layouts (capacitance only) and the
+demodulator and ADC from their schematics. The whole sign-off of this revision has not been run:
+the figures below come from the runs named in each row, E for every drawn leaf extracted, S for
+schematics. Rows with mismatch give the worst of the samples named. Open items are listed in
+`signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist and run |
 |---|---|---|---|---|---|
-| offset after trim at 27 C | <= 150 uV | 65.4 | 66.3 | 66.5 | E, CI run of signoff run on a clean clone (ss_cold 11 and ff_hot 10 of 12 samples read before this commit) |
-| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 102.3 | 99.6 | 107.9 | E, same run |
-| the same, 5 mV in series with one input (recorded) | | 104.3 | 148.5 | 85.7 | E, same run |
-| trim reach below the middle | <= -6 mV | -7.54 | -7.41 | -7.67 | S with a stand-in tia of the same input pair, signoff sim trimsweep, 6 samples |
-| trim reach above the middle | >= 6 mV | 7.44 | 7.34 | 7.56 | S, same |
-| largest trim step | <= 0.2 mV | 0.156 | 0.154 | 0.156 | S, same |
-| smallest trim step | >= 0 mV | 0.111 | 0.109 | 0.095 | S, same |
-| largest trim step, three leaves extracted, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.136 | E with trim_dac drawn, CI run of signoff/sense_amp.toml |
-| input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.2 | 22.3 | tt E, signoff sim noise; corners S with the first-cut trim DAC |
-| sense loop phase margin | >= 55 deg | 91.0 | 93.6 | 89.7 | tt E, signoff sim loop; corners S |
-| reset loop phase margin (printed) | 45 deg | 62.9 | 41.0 | 57.4 | tt and ss_cold E, ff_hot S, signoff sim loop |
-| DC path corner | <= 50 Hz | 0.078 | 0.0027 | 35.9 | tt E, corners S, signoff sim dcpath |
+| offset after trim at 27 C | <= 150 uV | 58.3 | 30.8 | 52.6 | E, signoff sim trim: tt 2 samples read out of reset, ss_cold 3 samples in reset, ff_hot 2 samples in reset at reltol 1e-4 |
+| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 76.7 | 58.8 | 81.6 | E, same runs |
+| the same, 5 mV in series with one input (recorded) | | 92.9 | 117.0 | 81.7 | E, same runs |
+| trim reach below the middle | <= -6 mV | -7.68 | -7.81 | -8.08 | E, signoff sim trimsweep: tt 6 samples at reltol 1e-3, ss_cold 2 samples at 1e-4, ff_hot 2 samples at 1e-5 |
+| trim reach above the middle | >= 6 mV | 7.53 | 7.72 | 7.97 | E, same runs |
+| largest trim step | <= 0.2 mV | 0.155 | 0.128 | 0.132 | E, same runs |
+| smallest trim step | >= 0 mV | 0.113 | 0.109 | 0.114 | E, same runs |
+| largest trim step, sense amplifier alone, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.135 | E, signoff run signoff/sense_amp.toml --only spec, before the trim DAC's switch buses |
+| input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.2 | 22.3 | tt E with the trim DAC's schematic, signoff sim noise; corners S |
+| sense loop phase margin | >= 55 deg | 89.8 | 92.5 | 88.3 | E, signoff sim loop |
+| reset loop phase margin (printed) | 45 deg | 55.3 | 46.5 | 41.6 | E, signoff sim loop |
+| DC path corner | <= 50 Hz | 0.078 | 0.0027 | 35.9 | tt E with the trim DAC's schematic, corners S, signoff sim dcpath |
 | integrator loop phase margin | >= 55 deg | 67.3 | 68.1 | 66.0 | S, signoff sim intloop |
 | demodulator held offset (the project's own row) | <= 1 LSB | 0.24 | 0.34 | 0.26 | S, signoff sim demodoff, 6 samples |
-| start-up after reset | <= 200 us | 0 | | | E, signoff sim startup |
-| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 3.5 | | | E, signoff sim field |
-| supply current, converting | <= 0.75 mA | 0.471 | | | E, signoff sim field |
+| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 3.5 | | | E with the trim DAC's schematic, signoff sim field |
+| supply current, converting | <= 0.75 mA | 0.471 | | | E with the trim DAC's schematic, signoff sim field |
+| injection gain | 65 to 200 LSB/fC | 135 | | | E, signoff sim inject, with the latched comparator clock gate |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model at nominal values, make logic |
+| setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.381, 0.205, 0 | | | signoff sim flow (slow and fast Liberty) |
 
-Cells left empty were not run outside the full sign-off, whose figures CI prints. At typical,
-+6.4 kV/m converts to 246 and -6.4 kV/m to -248, so the channel reads one code of its own offset
-with both trim codes at the middle. The gm-tracking trim holds a 5 mV offset in series with one
-input to 148 uV or less over -40 to 85 C at every corner, against 400 uV. The reset follower's
-margin at ss_cold with the tia drawn is below the plan's 45 degrees and is listed in
-`signoff/pending`.
+Cells left empty were not run outside the full sign-off. The gm-tracking trim holds a 5 mV offset
+in series with one input to 117 uV or less over -40 to 85 C in the runs above, against 400 uV.
 
-The crossings of the specification's ranges are recorded in `doc/crossings.rst`, and the failures
-met on the way, with their causes and fixes, in `doc/design_notes.rst`.
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`, the failures met
+on the way, with their causes and fixes, in `doc/design_notes.rst`, and the user guide is
+`doc/datasheet.rst`.
 
 ## Using it
 
@@ -71,11 +69,13 @@ that every failing item is listed in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make sim` | builds the netlists, the layout and the controller, then converts +6.4 and -6.4 kV/m on the whole channel at typical and prints both codes |
-| `make layout` | draws the sense amplifier's leaves (tia, trim_dac, inject) in Magic into `build/layout` |
+| `make layout` | draws the sense amplifier's leaves (tia, trim_dac, inject) and the bias block in Magic into `build/layout` |
 | `make test` | builds everything and runs `tests/run.tcl`: the code decoder, the trim program, and the figures of the bench decks, whose own control blocks are run on stand-in circuits from `tests/cases` with known answers |
 | `make check` | builds everything, runs the project's tests, runs `signoff run` on `signoff/readout.toml` and `signoff/sense_amp.toml` side by side and prints `signoff/pending` |
-| `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.rst` (about an hour on 2 cores) |
+| `make crossings` | runs each block's shortest bench and the trim sweep at the crossings outside CI and writes `doc/crossings.rst` (about half an hour on 2 cores) |
 | `make picture` | renders the drawn core into `doc/sense_amp_layout.png` |
+| `make logic` | runs the controller and the model through the logic bench in Icarus and prints its failures and unknown outputs after reset |
+| `make datasheet` | writes the datasheet's table from the last sign-off run's values |
 | `make flow` | runs the controller through the kit's stock OpenROAD flow in `build/flow` (about 2 minutes on 2 cores) and prints its worst setup slack at the slow corner, its worst hold slack and its routing and antenna violations |
 
 CI runs `bash .ci/run`, which checks the tools and calls `make check`. A test case that fails stays in
@@ -83,18 +83,19 @@ and is listed again under `misses:` at the end of `make test`.
 
 ## Layout
 
-The sense amplifier's three leaves are drawn by one Magic Tcl script, `layout/sense_amp.tcl`,
-from the kit's device generators and, in the trim DAC's decoder, the kit's standard cells.
-`signoff/sense_amp.toml` checks them with the kit's KLayout DRC deck, Magic's full rules and
-netgen's LVS, and holds the trim sweep's largest step on the three leaves extracted.
+The sense amplifier's three leaves and the bias block are drawn by one Magic Tcl script,
+`layout/sense_amp.tcl`, from the kit's device generators and, in the trim DAC's decoder, the kit's
+standard cells. `signoff/sense_amp.toml` checks them with the kit's KLayout DRC deck, Magic's full
+rules and netgen's LVS, and holds the trim sweep's largest step on the four leaves extracted.
 
-![drawn core: tia, trim_dac and inject](doc/sense_amp_layout.png)
+![drawn core: tia, trim_dac, inject and bias](doc/sense_amp_layout.png)
 
 | leaf | matching as drawn |
 |---|---|
 | tia | input pair in two ABBA rows of 14 with dummies at the row ends and a VSS guard ring; loads and second stage interdigitated with dummies; cascodes and sinks mirrored about the pair's axis; Cf's two units in a 4 x 3 array of dummy units tied to VSS; reset switch in a deep n-well with its p-well on OUT; pseudo-resistor in its own n-well on OUT |
 | trim_dac | 127 unit stacks and 44 reference stacks in one array with a ring of dummies, every segment and binary bit point-symmetric about the centre except the one-unit bit; replica pair as a common-centroid quad; the 60 divider units in one row with end dummies |
 | inject | Cinj in the middle of a 3 x 3 array of dummy units tied to VSS |
+| bias | the nfet mirror's ten 4/16 units in one row, the copies in mirror order about the row's centre with a dummy at each end; the demodulator's pfet mirror with its diode between the two outputs and dummies at the ends |
 
 Cf and Cinj are in two arrays, one in each leaf, because sense_amp stays a SPICE level above the
 leaves. Both arrays use the same 50 fF unit with dummies on every side. The drawing is not
@@ -140,6 +141,6 @@ that no differential charge is stored, and the first conversion covers the first
 starts at a rising DEMOD edge.
 
 Each amplifier's offset is nulled by its 7-bit trim code. `trim/trim.tcl` finds the codes from
-DC readings of each plate against VCM in ngspice, at 27 C, and reads the offsets at -40 and 85 C
-with the codes kept. The tester's trim through the channel (SEL, injection, SEL = 11 for the zero code) is not
+DC readings of each plate against VCM in ngspice, with the amplifiers in reset as followers of
+their own plates, at 27 C, and reads the offsets at -40 and 85 C with the codes kept. The tester's trim through the channel (SEL, injection, SEL = 11 for the zero code) is not
 built yet.
