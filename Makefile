@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/readout.toml
 CONFIGS  := signoff/readout.toml signoff/sense_amp.toml
 
-.PHONY: all build netlists rtl layout test sim flow logic check signoff pending crossings picture datasheet clean
+.PHONY: all build netlists rtl layout test sim flow logic check signoff pending crossings picture datasheet trim-channel clean
 
 all: build
 
@@ -56,6 +56,10 @@ sim: build
 flow:
 	tclsh flow/flow.tcl
 
+# Run the tester's trim through the channel on the model at typical, with two planted offsets
+trim-channel:
+	tclsh trim/channel.tcl model tests/cases/model_params_tt.svh 1.234e-3 -2.345e-3
+
 # Run the controller and the model through the logic bench in Icarus
 logic:
 	tclsh benches/logic.tcl
@@ -72,15 +76,12 @@ pending:
 	@cat signoff/pending
 
 # Print the pending list whatever the verdict, then pass the verdict on
-# Run both configurations side by side, each with its own log, then print them in turn
+# The configurations run one after the other, and the channel's on 7 cores: an ngspice run of the
+# extracted sense amplifiers with the kit's mismatch models holds 2 to 3 GB, and 17 of them at once
+# ended in out-of-memory kills on this machine's 24 GB
 check: build test
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/check_$$name.log 2>&1; echo $$? > build/check_$$name.status ) & \
-	done; wait; \
-	status=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); cat build/check_$$name.log; \
-	  [ "$$(cat build/check_$$name.status)" = 0 ] || status=1; \
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run -j 7 $$config || status=1; \
 	done; \
 	echo; $(MAKE) --no-print-directory pending; exit $$status
 

@@ -40,6 +40,10 @@ meas ac fc when mag = 0 fall = last
 meas ac phc find ph at = fc
 let pm_deg = 180 + phc
 echo "progress: normal loop crosses over at $&fc Hz"
+* the loop's gain and phase for the datasheet, in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop_curve.txt mag ph
 
 * reset: the tia follows its own plate
 alterparam reset_on = 1

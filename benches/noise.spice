@@ -43,6 +43,15 @@ while k < 3
   echo "progress: code $&c, en = $&e nV/rtHz"
   let k = k + 1
 end
+* the input noise spectrum at the middle code for the datasheet, in the run's folder
+alterparam code = 64
+reset
+noise v(out) vin dec 10 10 10meg 1
+setplot previous
+let en_nv_rthz = 1e9 * inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.txt en_nv_rthz
 setplot const
 let en_nv = vecmax(en)
 echo "en_nv = $&en_nv"

@@ -59,6 +59,13 @@ while i < 128
 end
 setplot const
 echo "progress: 128 codes done"
+* the transfer curve for the datasheet, a line a code in the log
+let i = 0
+while i < 128
+  let v = offset[i]
+  echo "curve $&i $&v"
+  let i = i + 1
+end
 
 * reach and steps
 let step = offset[1,127] - offset[0,126]

@@ -133,18 +133,25 @@ Trimming
 
 The trim codes are found at 27 C and kept over temperature. ``trim/trim.tcl`` searches them from DC
 readings of each plate against VCM in ngspice, with the amplifiers in reset as followers of their
-own plates. On a tester you read the offsets through the channel:
+own plates. On a tester you read the offsets through the channel, as ``trim/channel.tcl`` does:
 
-1. Set TEST low, SEL = 11, pulse RST_N, discard one conversion and average the next ones: this is
-   the zero code.
-2. Set SEL = 01, choose a code for TRIMP, pulse RST_N, discard one conversion and average at least
-   256 conversions. Subtract the zero code. One conversion carries about 180 uV rms of noise, so
-   fewer conversions do not resolve the 130 uV trim step.
-3. Search TRIMP by halving, from 64, towards the code whose reading is nearest zero.
-4. Repeat with SEL = 10 for TRIMN.
-5. Set TEST high and read the gain from two injected conversions to scale the readings.
+1. Set TEST low, SEL = 11, pulse RST_N, wait out the start-up (200 us), discard one conversion and
+   average 256: this is the zero code.
+2. Set TEST high, VINJ = VCM + 40 mV and then VCM - 40 mV, and read the gain in codes per fC from
+   the two means (16 conversions each serve). A code with one amplifier is 100 uV x 133 / gain.
+3. Set TEST low and SEL = 01, choose a code for TRIMP, pulse RST_N, wait out the start-up, discard
+   one conversion and average at least 256. Subtract the zero code and scale; the channel reads an
+   offset as a field of the opposite sign. Read twice, and a third time if the two disagree in
+   sign. One conversion carries about 180 uV rms of noise, so fewer conversions do not resolve the
+   130 uV trim step.
+4. Search TRIMP by halving between codes 0 and 127, towards the code whose reading is nearest zero.
+5. Repeat with SEL = 10 for TRIMN.
 
-The channel-mode trim program that does this on the model is not built yet.
+``make trim-channel`` runs this program on the real-number model at typical with its noise on and
+with 1.234 mV and -2.345 mV planted on the two amplifiers; ``tests/trim_channel_test.tcl`` checks
+that the codes it finds leave both amplifiers within 150 uV (the model, from the block runs of
+``signoff sim signoff/readout.toml model --corner tt``). The program has not been run on the
+transistors: a reading there is a whole-channel transient of several shutter periods.
 
 Main curves
 -----------

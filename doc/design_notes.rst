@@ -399,3 +399,28 @@ the wrong SEL bit, the amplifiers released without a DEMOD edge), and a register
 reset was counted as unknown outputs. The first version flagged the half after a second reset,
 where no conversion runs; the checks now restart their count of whole halves at each reset.
 
+
+Model bench: the comparator's offset read as 29 mV
+--------------------------------------------------
+
+The first model bench read the comparator's offset as 29 mV at tt with no mismatch, and the
+model's ADC then showed 10 missing codes and 10 LSB of INL. The comparator was not at fault: its
+deck ran the 60 mV ramp with a largest time step of 5 ns, longer than the latch's regeneration,
+so some decisions came out wrong, and the offset was taken from the first rise of the output,
+which was such a wrong decision near the start of the ramp. The deck now runs with a largest step
+of 1 ns, reads every decision at the end of its clock's high half, places the turn by the count
+of low decisions, and fails if a decision disagrees with the ramp more than 1 mV from the turn:
+the offset reads 0 at tt with no mismatch and -3 to 4 mV over 8 samples (signoff sim model at tt).
+The ADC's first code edge is now searched over a bracket of +-100 LSB about its place with no
+offset, so that an offset cannot start the edge search in the wrong code.
+
+Model bench: out-of-memory kills
+--------------------------------
+
+An ngspice run of the extracted sense amplifiers with the kit's mismatch models holds 2 to 3 GB.
+Nine model runs started beside a whole sign-off's eight trim runs filled this machine's 24 GB, and
+the kernel ended runs of both, which then failed as crashes. The model bench now runs its channel
+blocks only at the nominal run of each corner (model_dnl, the one model row with samples, needs
+the DAC and the comparator alone, which take tens of MB), `make check` runs the two configurations
+one after the other on 7 cores, and the DAC's capacitors are read from the netlist with the kit's
+own mismatch draw of the run rather than from a draw of the bench's.

@@ -39,10 +39,8 @@ module inject #(
     output real  plate_p,
     output real  plate_n
 );
-    always @* begin
-        plate_p = (test && inj) ? vinj : VCM;
-        plate_n = (test && !inj) ? vinj : VCM;
-    end
+    assign plate_p = (test && inj) ? vinj : VCM;
+    assign plate_n = (test && !inj) ? vinj : VCM;
 endmodule
 
 // Sense amplifier: the plate held at VCM plus offset, v_out = VCM - q / Cf
@@ -77,6 +75,10 @@ module sense_amp #(
     real    noise = 0.0;
     integer seed = SEED;
 
+    function automatic real rail(input real v);
+        return (v < 0.0) ? 0.0 : (v > VDD) ? VDD : v;
+    endfunction
+
     // Closed-loop factor |T / (1 + T)| at the shutter frequency
     initial begin
         closed = LOOP_GAIN / $sqrt(1.0 + 2.0 * LOOP_GAIN * $cos(LOOP_PHASE * PI / 180.0)
@@ -90,18 +92,17 @@ module sense_amp #(
     end
 
     // Sum the charge into the plate; the trim code is a fixed input voltage
-    always @* begin
-        v_sens = VCM + OFFSET + ($itor(trim) - 64.0) * TRIM_STEP;
-        charge = cap * (v_fld - v_sens) + CINJ * (v_plate - v_sens) - CP * v_sens;
-        if (rst) begin
-            charge_reset = charge;
-            v_out = v_sens;
-        end else begin
-            v_out = v_sens - closed * ((charge - charge_reset) + noise * (CP + C0)) / CF;
-        end
-        if (v_out < 0.0) v_out = 0.0;
-        if (v_out > VDD) v_out = VDD;
+    assign v_sens = VCM + OFFSET + ($itor(trim) - 64.0) * TRIM_STEP;
+    assign charge = cap * (v_fld - v_sens) + CINJ * (v_plate - v_sens) - CP * v_sens;
+
+    // Keep the charge that reset leaves, while Cf is shorted
+    always @(rst or charge) begin
+        if (rst) charge_reset = charge;
     end
+
+    // Follow the plate in reset, else integrate the charge on Cf
+    assign v_out = rst ? v_sens
+                 : rail(v_sens - closed * ((charge - charge_reset) + noise * (CP + C0)) / CF);
 endmodule
 
 // Demodulator: commutated charge transfer into the integrator, hold and dump
@@ -131,7 +132,10 @@ module demod #(
     real sample_p = VCM;
     real sample_n = VCM;
     real held = 0.0;
-    real diff;
+
+    function automatic real rail(input real v);
+        return (v < 0.0) ? 0.0 : (v > VDD) ? VDD : v;
+    endfunction
 
     // Sample both inputs, or VCM in place of a disabled one, as S1 opens
     always @(negedge s1) begin
@@ -149,15 +153,8 @@ module demod #(
     always @(posedge dump) held <= 0.0;
 
     // Drive the outputs about VREF with the chopped offset's residual
-    always @* begin
-        diff = held + RESIDUAL;
-        out_p = VREF + diff / 2.0;
-        out_n = VREF - diff / 2.0;
-        if (out_p < 0.0) out_p = 0.0;
-        if (out_p > VDD) out_p = VDD;
-        if (out_n < 0.0) out_n = 0.0;
-        if (out_n > VDD) out_n = VDD;
-    end
+    assign out_p = rail(VREF + (held + RESIDUAL) / 2.0);
+    assign out_n = rail(VREF - (held + RESIDUAL) / 2.0);
 endmodule
 
 // SAR ADC: top-plate sampling on a binary DAC, bottom plates to VREF or VSS, clocked comparator
@@ -212,15 +209,8 @@ module sar_adc #(
     end
 
     // Track while sampling, then step each top plate by its raised capacitors
-    always @* begin
-        if (sample) begin
-            top_p = in_p;
-            top_n = in_n;
-        end else begin
-            top_p = held_p + VREF * raised(dp, CAPS_P) / total_p;
-            top_n = held_n + VREF * raised(dn, CAPS_N) / total_n;
-        end
-    end
+    assign top_p = sample ? in_p : held_p + VREF * raised(dp, CAPS_P) / total_p;
+    assign top_n = sample ? in_n : held_n + VREF * raised(dn, CAPS_N) / total_n;
 
     // Decide on the rising comparator clock; the output latch holds through precharge
     always @(posedge cmp_clk) begin
@@ -281,7 +271,7 @@ module readout_model #(
     logic [8:0] dp, dn;
     real        v_fld, cap_p, cap_n, plate_p, plate_n, outp, outn, heldp, heldn;
 
-    always @* v_fld = VCM + vf;
+    assign v_fld = VCM + vf;
 
     readout_ctrl controller (
         .clk, .demod, .rst_n, .sel, .comp, .amp_rst, .s1, .s2, .chop, .dump, .enp, .enn,

@@ -70,11 +70,12 @@ that every failing item is listed in `signoff/pending`.
 |---|---|
 | `make sim` | builds the netlists, the layout and the controller, then converts +6.4 and -6.4 kV/m on the whole channel at typical and prints both codes |
 | `make layout` | draws the sense amplifier's leaves (tia, trim_dac, inject) and the bias block in Magic into `build/layout` |
-| `make test` | builds everything and runs `tests/run.tcl`: the code decoder, the trim program, and the figures of the bench decks, whose own control blocks are run on stand-in circuits from `tests/cases` with known answers |
-| `make check` | builds everything, runs the project's tests, runs `signoff run` on `signoff/readout.toml` and `signoff/sense_amp.toml` side by side and prints `signoff/pending` |
+| `make test` | builds everything and runs `tests/run.tcl`: the code decoder, the trim program and its channel mode (on a stand-in channel and on the model with planted offsets), and the figures of the bench decks, whose own control blocks are run on stand-in circuits from `tests/cases` with known answers |
+| `make check` | builds everything, runs the project's tests, runs `signoff run` on `signoff/readout.toml` and then on `signoff/sense_amp.toml` (7 cores each, for memory) and prints `signoff/pending` |
 | `make crossings` | runs each block's shortest bench and the trim sweep at the crossings outside CI and writes `doc/crossings.rst` (about half an hour on 2 cores) |
 | `make picture` | renders the drawn core into `doc/sense_amp_layout.png` |
 | `make logic` | runs the controller and the model through the logic bench in Icarus and prints its failures and unknown outputs after reset |
+| `make trim-channel` | runs the tester's trim through the channel (SEL, zero at SEL = 11, gain from injection, RST_N after every code, 256 conversions a reading) on the real-number model at typical with its noise on, with 1.234 mV and -2.345 mV planted on the two amplifiers (about half a minute) |
 | `make datasheet` | writes the datasheet's table from the last sign-off run's values |
 | `make flow` | runs the controller through the kit's stock OpenROAD flow in `build/flow` (about 2 minutes on 2 cores) and prints its worst setup slack at the slow corner, its worst hold slack and its routing and antenna violations |
 
