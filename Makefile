@@ -34,9 +34,10 @@ build/layout/inject.mag build/layout/tia.mag build/layout/trim_dac.mag build/lay
 picture: layout
 	tclsh tools/layout_png.tcl
 
-# Datasheet tables from the last sign-off run of each configuration
+# Datasheet table and curves (gnuplot) from the last sign-off run of each configuration
 datasheet:
 	tclsh tools/datasheet.tcl build/signoff/readout/spec/values.csv build/signoff/sense_amp/spec/values.csv "the sign-off run of both configurations (make check)"
+	tclsh tools/curves.tcl build/signoff/readout/spec "the sign-off run (make check)"
 
 # Compile the controller for d_cosim
 rtl: build/rtl/readout_ctrl.vvp

@@ -85,12 +85,13 @@ The table is written by ``make datasheet`` from the values that the sign-off run
 ``build/signoff/readout/spec/values.csv`` and ``build/signoff/sense_amp/spec/values.csv``. The
 netlist column says where each figure comes from: extracted means that the sense amplifier's drawn
 leaves (tia, trim_dac, inject) and the bias block are simulated from their extracted layouts
-(capacitance only) and the demodulator and ADC from their schematics; schematic means that some
-block of the bench is still a schematic; model means the real-number model.
+(capacitance only); schematic means that some block of the bench, such as the demodulator or the
+ADC, is a schematic; model means the real-number model. The table below was written from the CI
+run of revision 259ba51, with the field and inject rows from ``signoff sim signoff/readout.toml
+field inject`` on the next revision, since that CI run stopped those benches at its 30-minute
+time-out.
 
-The table has not been written yet, because ``make datasheet`` needs a whole sign-off run of this
-revision and none has been made. Until then the README's results table gives the figures with the
-runs that made them.
+.. include:: datasheet_table.rst
 
 Operation
 ---------
@@ -155,6 +156,32 @@ transistors: a reading there is a whole-channel transient of several shutter per
 
 Main curves
 -----------
+
+The curves are drawn by ``tools/curves.tcl`` (``make datasheet``, with gnuplot) from the outputs
+that the benches leave in a sign-off run; each title names the run. The trim transfer, noise and
+loop curves are from ngspice with the sense amplifier's leaves extracted; the transfer and DNL are
+from the real-number model, whose parameters come from block runs at the same corner.
+
+.. figure:: datasheet_trim.png
+
+   Trim transfer: the plate's offset against VCM over the 128 codes (trim sweep, tt sample 1).
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise of one sense amplifier with its 4.2 pF source, middle trim code (noise
+   bench at tt).
+
+.. figure:: datasheet_loop.png
+
+   Sense loop gain and phase in normal operation (loop bench at tt, Tian's probe).
+
+.. figure:: datasheet_transfer.png
+
+   Injected transfer over 17 levels and its distance from the fitted line (model at tt).
+
+.. figure:: datasheet_dnl.png
+
+   ADC DNL with the kit's MIM mismatch (model at tt, sample 1).
 
 .. figure:: sense_amp_layout.png
 

@@ -424,3 +424,13 @@ blocks only at the nominal run of each corner (model_dnl, the one model row with
 the DAC and the comparator alone, which take tens of MB), `make check` runs the two configurations
 one after the other on 7 cores, and the DAC's capacitors are read from the netlist with the kit's
 own mismatch draw of the run rather than from a draw of the bench's.
+
+Field and inject benches stopped by the time-out
+------------------------------------------------
+
+With the trim DAC and the bias block extracted, a whole-channel transient of 168 us takes about 33
+minutes at a corner with two others running (signoff sim inject at ss_cold and ff_hot). In the CI
+run of 259ba51 the six field and inject runs started last, beside each other, and signoff's default
+time-out of 30 minutes ended all six, so field_tt, field_corners, the three gain rows, idd and the
+goals had no value and the sign-off failed. The two benches now declare 90 minutes; the time
+was not shortened by a coarser step, which would move the codes.

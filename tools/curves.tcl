@@ -3,7 +3,8 @@
 # Usage: tclsh tools/curves.tcl SPEC_DIR RUN_NAME
 # SPEC_DIR is a sign-off run's spec folder (build/signoff/readout/spec), where each bench keeps a
 # folder a corner and sample. Every curve is drawn from the run at tt with no mismatch, except
-# the ADC's DNL, which is drawn from tt mismatch sample 1. A missing or unreadable input stops
+# the trim transfer and the ADC's DNL, which are drawn from tt mismatch sample 1 (the trim sweep
+# runs only at mismatch samples). A missing or unreadable input stops
 # the script with an error; gnuplot draws the PNGs into doc/.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -88,7 +89,11 @@ proc draw {name title commands} {
     puts $handle "set key top right"
     puts $handle [join $commands \n]
     close $handle
+    if {[string first ' $title] >= 0} {
+        error "a title must not hold a single quote: $title"
+    }
     if {[catch {exec gnuplot $script 2>@1} message]} {
+        file delete -force $png
         error "gnuplot on $name: $message"
     }
     puts "progress: drew [file tail $png]"
@@ -100,9 +105,9 @@ if {[catch {
     }
 
     # Trim transfer: input-referred offset against code
-    set rows [trim_curve [file join $spec trimsweep tt run.log]]
+    set rows [trim_curve [file join $spec trimsweep tt_sample_1 run.log]]
     write_rows [file join $work trim.dat] $rows
-    draw trim "Trim transfer, sense amplifier, tt (extracted, $run_name)" [list \
+    draw trim "Trim transfer, sense amplifier extracted, tt sample 1 ($run_name)" [list \
         "set xlabel 'trim code'" "set ylabel 'offset at the plate (mV)'" "set xrange \[0:127\]" \
         "plot '[file join $work trim.dat]' using 1:2 with linespoints pt 7 ps 0.4 title 'offset against VCM'"]
 
@@ -138,7 +143,7 @@ if {[catch {
     # ADC DNL under capacitor mismatch, from the model
     set rows [table [file join $spec model tt_sample_1 model_dnl.txt] 2]
     write_rows [file join $work dnl.dat] $rows
-    draw dnl "ADC DNL, model with the kit's MIM mismatch, tt sample 1 ($run_name)" [list \
+    draw dnl "ADC DNL, model with the kit MIM mismatch, tt sample 1 ($run_name)" [list \
         "set xlabel 'code'" "set ylabel 'DNL (LSB)'" "set xrange \[-512:512\]" \
         "plot '[file join $work dnl.dat]' using 1:2 with impulses title 'code width - 1'"]
 } message]} {

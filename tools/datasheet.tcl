@@ -68,7 +68,8 @@ set rows {
     model_dnl       "ADC DNL from the model, capacitor mismatch" ""
 }
 
-set netlist_names {layout extracted schematic schematic model model}
+# signoff names a bench whose drawn leaves are simulated from their layouts "configured" or "layout"
+set netlist_names {layout extracted configured extracted schematic schematic model model}
 
 # Write the table: least, typical and greatest over corners and samples
 set handle [open $out w]
@@ -100,6 +101,9 @@ foreach {row label limit} $rows {
     set unit [lindex $entries 0 2]
     set netlist [lsort -unique [lmap entry $entries {lindex $entry 3}]]
     set netlist [join [lmap name $netlist {expr {[dict exists $netlist_names $name] ? [dict get $netlist_names $name] : $name}}] ", "]
+    if {[string match model_* $row]} {
+        set netlist "model, from block runs of the same netlists"
+    }
     set least [format %.4g [tcl::mathfunc::min {*}$numbers]]
     set greatest [format %.4g [tcl::mathfunc::max {*}$numbers]]
     if {$typical ne ""} {set typical [format %.4g $typical]}

@@ -25,35 +25,51 @@ input voltage over temperature and process.
 
 The channel's rows are judged by `signoff run signoff/readout.toml`, which simulates the tia, the
 trim DAC, inject and the bias block from their extracted layouts (capacitance only) and the
-demodulator and ADC from their schematics. The whole sign-off of this revision has not been run:
-the figures below come from the runs named in each row, E for every drawn leaf extracted, S for
-schematics. Rows with mismatch give the worst of the samples named. Open items are listed in
-`signoff/pending`.
+demodulator and ADC from their schematics. The figures below come from the clean-clone CI run of
+revision 259ba51 (`bash .ci/run`, both configurations), except the field and injection rows: that
+run stopped the field and inject benches at the default 30-minute time-out, so their figures come
+from `signoff sim signoff/readout.toml field inject` on this revision, which gives those benches 90
+minutes. E marks every drawn leaf extracted, S schematics, M the real-number model (its parameters
+from block runs at the corner). Rows with mismatch give the worst of all their samples. Open items
+are listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist and run |
 |---|---|---|---|---|---|
-| offset after trim at 27 C | <= 150 uV | 58.3 | 30.8 | 52.6 | E, signoff sim trim: tt 2 samples read out of reset, ss_cold 3 samples in reset, ff_hot 2 samples in reset at reltol 1e-4 |
-| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 76.7 | 58.8 | 81.6 | E, same runs |
-| the same, 5 mV in series with one input (recorded) | | 92.9 | 117.0 | 81.7 | E, same runs |
-| trim reach below the middle | <= -6 mV | -7.68 | -7.81 | -8.08 | E, signoff sim trimsweep: tt 6 samples at reltol 1e-3, ss_cold 2 samples at 1e-4, ff_hot 2 samples at 1e-5 |
-| trim reach above the middle | >= 6 mV | 7.53 | 7.72 | 7.97 | E, same runs |
-| largest trim step | <= 0.2 mV | 0.155 | 0.128 | 0.132 | E, same runs |
-| smallest trim step | >= 0 mV | 0.113 | 0.109 | 0.114 | E, same runs |
-| largest trim step, sense amplifier alone, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.135 | E, signoff run signoff/sense_amp.toml --only spec, before the trim DAC's switch buses |
-| input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.2 | 22.3 | tt E with the trim DAC's schematic, signoff sim noise; corners S |
-| sense loop phase margin | >= 55 deg | 89.8 | 92.5 | 88.3 | E, signoff sim loop |
-| reset loop phase margin (printed) | 45 deg | 55.3 | 46.5 | 41.6 | E, signoff sim loop |
-| DC path corner | <= 50 Hz | 0.078 | 0.0027 | 35.9 | tt E with the trim DAC's schematic, corners S, signoff sim dcpath |
-| integrator loop phase margin | >= 55 deg | 67.3 | 68.1 | 66.0 | S, signoff sim intloop |
-| demodulator held offset (the project's own row) | <= 1 LSB | 0.24 | 0.34 | 0.26 | S, signoff sim demodoff, 6 samples |
-| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 3.5 | | | E with the trim DAC's schematic, signoff sim field |
-| supply current, converting | <= 0.75 mA | 0.471 | | | E with the trim DAC's schematic, signoff sim field |
-| injection gain | 65 to 200 LSB/fC | 135 | | | E, signoff sim inject, with the latched comparator clock gate |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model at nominal values, make logic |
-| setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.381, 0.205, 0 | | | signoff sim flow (slow and fast Liberty) |
+| offset after trim at 27 C | <= 150 uV | 61.6 | 61.2 | 60.0 | E, 12 samples a corner, CI run |
+| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 77.6 | 71.7 | 85.5 | E, 12 samples a corner, CI run |
+| the same, 5 mV in series with one input (recorded) | | 101.6 | 149.1 | 106.3 | E, same runs |
+| trim reach below the middle | <= -6 mV | -7.46 | -7.31 | -7.55 | E, 6 samples a corner, CI run |
+| trim reach above the middle | >= 6 mV | 7.36 | 7.22 | 7.45 | E, same runs |
+| largest trim step | <= 0.2 mV | 0.166 | 0.164 | 0.167 | E, same runs |
+| smallest trim step | >= 0 mV | 0.103 | 0.100 | 0.105 | E, same runs |
+| largest trim step, sense amplifier alone, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.135 | E, CI run of signoff/sense_amp.toml |
+| input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.0 | 22.7 | E, CI run |
+| sense loop phase margin | >= 55 deg | 89.8 | 92.5 | 88.3 | E, with the demodulator's schematic as its load (so signoff names it schematic), CI run |
+| reset loop phase margin (printed) | 45 deg | 55.3 | 46.5 | 41.6 | E, CI run |
+| DC path corner | <= 50 Hz | 0.080 | 0.0026 | 34.2 | E, CI run |
+| start-up after reset | <= 200 us | 0.0001 | 0.0001 | 0.0001 | E with S, CI run: the nodes are within 1 mV at the release, since the trim bias settles during reset |
+| integrator loop phase margin | >= 55 deg | 67.3 | 68.1 | 66.0 | S, CI run |
+| demodulator held offset (the project's own row) | <= 1 LSB | 0.24 | 0.34 | 0.26 | S, 6 samples a corner, CI run |
+| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 3.13 | 15.8 | 10.9 | E with S, signoff sim field |
+| supply current, converting | <= 0.75 mA | 0.471 | | | E with S, signoff sim field |
+| injection gain | 65 to 200 LSB/fC | 135 | 135.5 | 133.75 | E with S, signoff sim inject |
+| model: injection gain | recorded; within 2 % of the transistors' | 134.25 | 134.75 | 132.75 | M, CI run |
+| model: INL over 17 injection levels | <= 2 LSB | 0.43 | 0.37 | 0.41 | M, CI run |
+| model: field resolution in 100 Hz (an estimate from .noise) | recorded | 3.98 | 3.84 | 4.08 | M, CI run |
+| model: ADC DNL with the kit's MIM mismatch | recorded | 0.084 | | | M, 8 samples at tt, CI run |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model at nominal values in Icarus, CI run |
+| setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.381, 0.205, 0 | | | stock OpenROAD flow, slow and fast Liberty, CI run |
 
-Cells left empty were not run outside the full sign-off. The gm-tracking trim holds a 5 mV offset
-in series with one input to 117 uV or less over -40 to 85 C in the runs above, against 400 uV.
+The model's gain is within 0.56 % (tt), 0.55 % (ss_cold) and 0.75 % (ff_hot) of the transistors' injection
+gain in the rows above. The gm-tracking trim holds a 5 mV offset in series with one input to 149 uV
+or less over -40 to 85 C, against 400 uV. The tester's trim through the channel, on the model at
+typical with its noise on, lands planted offsets of 1.234, -2.345, -3.1 and 0.77 mV within 60 uV
+(`tests/trim_channel_test.tcl`, run by `make test`); it has not been run on the transistors.
+
+The four planted faults were caught in the CI run: wide_reset_switch (dcpath_corner), lost_slot
+(logic_bench), short_msb (model_inl) and the layout fault of signoff/sense_amp.toml. That run took
+about 103 minutes on 8 cores (readout on 7, then sense_amp), against the 30-minute target: the 39
+trim runs on the extracted trim DAC take 10 to 15 minutes each, and field and inject over 30.
 
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`, the failures met
 on the way, with their causes and fixes, in `doc/design_notes.rst`, and the user guide is
