@@ -386,8 +386,10 @@ operating point, which the trim program refuses), so the CI run of that revision
 1e-5 one trim run (ff_hot sample 1) and one sweep (ss_cold sample 2) still fell back to a transient
 operating point, which in the sweep deck passes silently and read a false step of 0.38 mV. Both
 cases pass at 1e-4, which bounds the error at about 30 uV (signoff sim trim at ff_hot and
-trimsweep at ss_cold, two samples each). The trim program and the sweep now use reltol 1e-4; the
-whole sign-off has not been run at it yet.
+trimsweep at ss_cold, two samples each). The trim program and the sweep now use reltol 1e-4. In
+the CI run of 259ba51 every trim run (12 samples a corner) and every sweep (6 samples a corner)
+converged, and the sweep at the seven crossings (make crossings on 01d0dd4) read steps of 0.131 to
+0.135 mV.
 
 Logic bench
 -----------
