@@ -183,6 +183,18 @@ proc model::deck_head {title} {
     return "* $title\n.include \"$header\"\n.include \"$netlist\""
 }
 
+# The bench's supplies and the bias block, with loads on the outputs that a deck leaves unused
+proc model::bias_lines {deck} {
+    set lines "vdd vdd 0 {vdd}\nvcm vcm 0 0.3\nvref vref 0 0.6\nibias vdd ibias 5u\n"
+    append lines "xbias vdd 0 ibias ib_ampp ib_ampn ib_trimp ib_trimn ib_demod bias"
+    if {$deck eq "demod"} {
+        foreach output {ampp ampn trimp trimn} {
+            append lines "\nr$output vdd ib_$output 100k"
+        }
+    }
+    return "$lines\n"
+}
+
 # Sense amplifiers P and N: offset in reset, gains and loop at 15 kHz, noise
 proc model::sense_runs {} {
     variable root
@@ -190,12 +202,7 @@ proc model::sense_runs {} {
     set text [deck_head "model: sense amplifiers"]
     append text "
 .include \"$root/spice/sense_amp.spice\"
-vdd vdd 0 {vdd}
-vcm vcm 0 0.3
-vref vref 0 0.6
-ibias vdd ibias 5u
-xbias vdd 0 ibias ib_ampp ib_ampn ib_trimp ib_trimn ib_demod bias
-rdemod ib_demod 0 10k
+[bias_lines sense]rdemod ib_demod 0 10k
 vrst rst 0 $vdd
 vrstb rstb 0 0
 vinjon injon 0 $vdd
@@ -286,16 +293,7 @@ proc model::ota_run {} {
     set text [deck_head "model: demodulator amplifier gain"]
     append text "
 .include \"$root/spice/demod.spice\"
-vdd vdd 0 {vdd}
-vcm vcm 0 0.3
-vref vref 0 0.6
-ibias vdd ibias 5u
-xbias vdd 0 ibias ib_ampp ib_ampn ib_trimp ib_trimn ib_demod bias
-rampp vdd ib_ampp 100k
-rampn vdd ib_ampn 100k
-rtrimp vdd ib_trimp 100k
-rtrimn vdd ib_trimn 100k
-vhigh high 0 $vdd
+[bias_lines demod]vhigh high 0 $vdd
 rinp vcm inp 1k
 rinn vcm inn 1k
 xdut vdd 0 ib_demod vcm inp inn outp outn 0 high high 0 high 0 0 high high 0 high 0 vref ampp ampn demod_open
@@ -345,16 +343,7 @@ proc model::demod_runs {} {
     append text "
 .include \"$root/spice/demod.spice\"
 .param vd=20m
-vdd vdd 0 {vdd}
-vcm vcm 0 0.3
-vref vref 0 0.6
-ibias vdd ibias 5u
-xbias vdd 0 ibias ib_ampp ib_ampn ib_trimp ib_trimn ib_demod bias
-rampp vdd ib_ampp 100k
-rampn vdd ib_ampn 100k
-rtrimp vdd ib_trimp 100k
-rtrimn vdd ib_trimn 100k
-vhigh high 0 $vdd
+[bias_lines demod]vhigh high 0 $vdd
 vinp inp_src 0 pwl(0 {0.3 + vd / 2} $flip {0.3 + vd / 2} [expr {$flip + 2e-9}] {0.3 - vd / 2})
 vinn inn_src 0 pwl(0 {0.3 - vd / 2} $flip {0.3 - vd / 2} [expr {$flip + 2e-9}] {0.3 + vd / 2})
 rinp inp_src inp 1k
@@ -538,7 +527,7 @@ proc model::run_model {defines} {
     foreach define $defines {
         lappend flags -D$define
     }
-    if {[catch {exec iverilog -g2012 {*}$flags -o $vvp -I $dir [file join $root rtl readout_ctrl.sv] \
+    if {[catch {exec iverilog -g2012 {*}$flags -o $vvp -I $dir -I [file join $root model] [file join $root rtl readout_ctrl.sv] \
             [file join $root model readout_model.sv] [file join $root model model_bench.sv] 2>@1} message]} {
         error "iverilog: $message"
     }

@@ -4,8 +4,8 @@
 
 module model_bench;
     `include "model_params.svh"
+    `include "bench_common.svh"
 
-    localparam real TCLK      = 1.0e9 / (128.0 * F0);
     localparam real GAP       = 2.0e-6;
     localparam real INJ_STEP  = 40e-3;
     localparam real CINJ_NOMINAL = 50e-15;
@@ -14,25 +14,6 @@ module model_bench;
     localparam real LEVEL_MAX = 72e-3;
     localparam int  QUIET     = 300;
     localparam int  HALVINGS  = 7;
-
-    // Clock and DEMOD, whose edges fall half a CLK from CLK's
-    logic clk = 1'b0;
-    logic demod = 1'b0;
-    logic demod_run = 1'b0;
-    int   demod_count = 0;
-
-    always #(TCLK / 2.0) clk = ~clk;
-
-    always @(negedge clk) begin
-        if (demod_run) begin
-            if (demod_count == 63) begin
-                demod = ~demod;
-                demod_count = 0;
-            end else begin
-                demod_count = demod_count + 1;
-            end
-        end
-    end
 
     // Resets of the noiseless channel, the noisy one and the ADC alone
     logic       rst_n = 1'b0;
@@ -47,16 +28,7 @@ module model_bench;
     logic       valid;
 
     readout_model #(
-        .VDD(VDD), .VCM(VCM), .VREF(VREF), .F0(F0), .C0(C0), .CM(CM), .CP(CP),
-        .CF_P(CF_P), .CF_N(CF_N), .CINJ_P(CINJ_P), .CINJ_N(CINJ_N),
-        .LOOP_GAIN_P(LOOP_GAIN_P), .LOOP_GAIN_N(LOOP_GAIN_N),
-        .LOOP_PHASE_P(LOOP_PHASE_P), .LOOP_PHASE_N(LOOP_PHASE_N),
-        .OFFSET_P(OFFSET_P), .OFFSET_N(OFFSET_N), .TRIM_STEP(TRIM_STEP),
-        .NOISE_P(0.0), .NOISE_N(0.0),
-        .CS_OVER_CI(CS_OVER_CI), .OTA_GAIN(OTA_GAIN), .RESIDUAL(RESIDUAL),
-        .CAPS_P(CAPS_P), .CAPS_N(CAPS_N), .DUMMY_P(DUMMY_P), .DUMMY_N(DUMMY_N),
-        .PARASITIC_P(PARASITIC_P), .PARASITIC_N(PARASITIC_N),
-        .CMP_OFFSET(CMP_OFFSET), .CMP_NOISE(0.0), .SEED(SEED)
+        `CHANNEL_PARAMS(OFFSET_P, OFFSET_N, 0.0, 0.0, 0.0)
     ) channel (
         .clk, .demod, .rst_n, .sel(2'b00), .test, .inj(demod), .vf, .vinj,
         .trimp(TRIMP_CODE[6:0]), .trimn(TRIMN_CODE[6:0]), .dout, .valid
@@ -67,16 +39,7 @@ module model_bench;
     logic       noisy_valid;
 
     readout_model #(
-        .VDD(VDD), .VCM(VCM), .VREF(VREF), .F0(F0), .C0(C0), .CM(CM), .CP(CP),
-        .CF_P(CF_P), .CF_N(CF_N), .CINJ_P(CINJ_P), .CINJ_N(CINJ_N),
-        .LOOP_GAIN_P(LOOP_GAIN_P), .LOOP_GAIN_N(LOOP_GAIN_N),
-        .LOOP_PHASE_P(LOOP_PHASE_P), .LOOP_PHASE_N(LOOP_PHASE_N),
-        .OFFSET_P(OFFSET_P), .OFFSET_N(OFFSET_N), .TRIM_STEP(TRIM_STEP),
-        .NOISE_P(NOISE_P), .NOISE_N(NOISE_N),
-        .CS_OVER_CI(CS_OVER_CI), .OTA_GAIN(OTA_GAIN), .RESIDUAL(RESIDUAL),
-        .CAPS_P(CAPS_P), .CAPS_N(CAPS_N), .DUMMY_P(DUMMY_P), .DUMMY_N(DUMMY_N),
-        .PARASITIC_P(PARASITIC_P), .PARASITIC_N(PARASITIC_N),
-        .CMP_OFFSET(CMP_OFFSET), .CMP_NOISE(CMP_NOISE), .SEED(SEED)
+        `CHANNEL_PARAMS(OFFSET_P, OFFSET_N, NOISE_P, NOISE_N, CMP_NOISE)
     ) noisy (
         .clk, .demod, .rst_n(noisy_rst_n), .sel(2'b00), .test(1'b0), .inj(demod), .vf(0.0),
         .vinj(VCM), .trimp(TRIMP_CODE[6:0]), .trimn(TRIMN_CODE[6:0]),

@@ -18,28 +18,9 @@
 
 module trim_bench;
     `include "model_params.svh"
+    `include "bench_common.svh"
 
-    localparam real TCLK    = 1.0e9 / (128.0 * F0);
     localparam real STARTUP = 200.0e3;
-
-    logic clk = 1'b0;
-    logic demod = 1'b0;
-    logic demod_run = 1'b0;
-    int   demod_count = 0;
-
-    always #(TCLK / 2.0) clk = ~clk;
-
-    // DEMOD at f0, its edges half a CLK from CLK's
-    always @(negedge clk) begin
-        if (demod_run) begin
-            if (demod_count == 63) begin
-                demod = ~demod;
-                demod_count = 0;
-            end else begin
-                demod_count = demod_count + 1;
-            end
-        end
-    end
 
     logic       rst_n = 1'b0;
     logic [1:0] sel = 2'b00;
@@ -51,16 +32,7 @@ module trim_bench;
     logic       valid;
 
     readout_model #(
-        .VDD(VDD), .VCM(VCM), .VREF(VREF), .F0(F0), .C0(C0), .CM(CM), .CP(CP),
-        .CF_P(CF_P), .CF_N(CF_N), .CINJ_P(CINJ_P), .CINJ_N(CINJ_N),
-        .LOOP_GAIN_P(LOOP_GAIN_P), .LOOP_GAIN_N(LOOP_GAIN_N),
-        .LOOP_PHASE_P(LOOP_PHASE_P), .LOOP_PHASE_N(LOOP_PHASE_N),
-        .OFFSET_P(OFFSET_P + `PLANTED_P), .OFFSET_N(OFFSET_N + `PLANTED_N), .TRIM_STEP(TRIM_STEP),
-        .NOISE_P(NOISE_P), .NOISE_N(NOISE_N),
-        .CS_OVER_CI(CS_OVER_CI), .OTA_GAIN(OTA_GAIN), .RESIDUAL(RESIDUAL),
-        .CAPS_P(CAPS_P), .CAPS_N(CAPS_N), .DUMMY_P(DUMMY_P), .DUMMY_N(DUMMY_N),
-        .PARASITIC_P(PARASITIC_P), .PARASITIC_N(PARASITIC_N),
-        .CMP_OFFSET(CMP_OFFSET), .CMP_NOISE(CMP_NOISE), .SEED(SEED)
+        `CHANNEL_PARAMS(OFFSET_P + `PLANTED_P, OFFSET_N + `PLANTED_N, NOISE_P, NOISE_N, CMP_NOISE)
     ) channel (
         .clk, .demod, .rst_n, .sel, .test, .inj(demod), .vf(0.0), .vinj,
         .trimp, .trimn, .dout, .valid

@@ -118,7 +118,7 @@ proc channel::model_backend {params planted_p planted_n} {
     file mkdir $dir
     file copy -force $params [file join $dir model_params.svh]
     set vvp [file join $dir trim_bench.vvp]
-    if {[catch {exec iverilog -g2012 -DPLANTED_P=$planted_p -DPLANTED_N=$planted_n -o $vvp -I $dir \
+    if {[catch {exec iverilog -g2012 -DPLANTED_P=$planted_p -DPLANTED_N=$planted_n -o $vvp -I $dir -I [file join $root model] \
             [file join $root rtl readout_ctrl.sv] [file join $root model readout_model.sv] \
             [file join $root model trim_bench.sv] 2>@1} message]} {
         error "iverilog: $message"
