@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/readout.toml
 CONFIGS  := signoff/readout.toml signoff/sense_amp.toml
 
-.PHONY: all build netlists rtl layout test sim flow logic check signoff pending crossings picture datasheet trim-channel clean
+.PHONY: all build netlists rtl layout test sim flow logic check signoff pending crossings picture datasheet trim-channel trim-channel-ngspice clean
 
 all: build
 
@@ -60,6 +60,11 @@ flow:
 # Run the tester's trim through the channel on the model at typical, with two planted offsets
 trim-channel:
 	tclsh trim/channel.tcl model tests/cases/model_params_tt.svh 1.234e-3 -2.345e-3
+
+# Run the same trim program on the transistors in ngspice at typical, from the schematics, outside
+# CI: each reading a whole-channel transient, up to seven side by side in five rounds
+trim-channel-ngspice: build
+	signoff sim trim/channel.toml trim_channel --corner tt --schematic --out build/trim_channel_ngspice
 
 # Run the controller and the model through the logic bench in Icarus
 logic:

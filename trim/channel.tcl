@@ -25,6 +25,7 @@ namespace eval channel {
     variable backend {}
     variable seed 0
     variable log {}
+    variable quiet 0
 }
 
 # One reading: the mean code of n conversions after a reset, with a fresh noise draw
@@ -83,28 +84,44 @@ proc channel::offset_uv {amp code zero scale} {
 
 proc channel::log {line} {
     variable log
+    variable quiet
+    if {$quiet} {
+        return
+    }
     lappend log $line
     puts $line
     flush stdout
+}
+
+# Zero and gain, which every amplifier's search reads against; returns a dict of them
+proc channel::calibrate {} {
+    variable nominal_gain
+    variable uv_per_code
+    set zero [zero]
+    log "zero (SEL = 11): [format %.3f $zero] codes"
+    set gain [gain]
+    set scale [expr {$uv_per_code * $nominal_gain / $gain}]
+    log "injection gain: [format %.2f $gain] codes per fC, so [format %.2f $scale] uV a code with one amplifier"
+    return [dict create zero $zero gain $gain scale $scale]
+}
+
+# One amplifier's search against the zero and scale of calibrate; returns its code and residual
+proc channel::trim_amp {amp calibration} {
+    lassign [trim::search [list channel::offset_at $amp [dict get $calibration zero] [dict get $calibration scale]]] \
+        code residual
+    log "amplifier $amp: code $code, reads [format %.1f $residual] uV"
+    return [list $code $residual]
 }
 
 # The whole program: zero, gain, then each amplifier's search; returns a dict of results
 proc channel::run {reader} {
     variable backend
     variable seed
-    variable nominal_gain
-    variable uv_per_code
     set backend $reader
     set seed 0
-    set zero [zero]
-    log "zero (SEL = 11): [format %.3f $zero] codes"
-    set gain [gain]
-    set scale [expr {$uv_per_code * $nominal_gain / $gain}]
-    log "injection gain: [format %.2f $gain] codes per fC, so [format %.2f $scale] uV a code with one amplifier"
-    set results [dict create zero $zero gain $gain scale $scale]
+    set results [calibrate]
     foreach amp {p n} {
-        lassign [trim::search [list channel::offset_at $amp $zero $scale]] code residual
-        log "amplifier $amp: code $code, reads [format %.1f $residual] uV"
+        lassign [trim_amp $amp $results] code residual
         dict set results code_$amp $code
         dict set results residual_$amp $residual
     }

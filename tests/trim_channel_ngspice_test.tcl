@@ -1,0 +1,139 @@
+# Tests of the channel trim's ngspice reader (trim/channel_ngspice.tcl): its replay of the
+# program over readings run in rounds, and the pins and electrode of the deck it writes
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here harness.tcl]
+source [file join $here .. trim channel_ngspice.tcl]
+
+# A stand-in runner with known answers, whole codes as a single noiseless conversion gives: zero
+# 3 codes, 150 codes per fC, offsets of OFFSET_P and OFFSET_N that move 0.13 mV a trim code
+namespace eval standin {
+    variable offset_p 1.0e-3
+    variable offset_n -2.0e-3
+    variable batches {}
+}
+
+proc standin::code {key} {
+    variable offset_p
+    variable offset_n
+    lassign $key sel trimp trimn test vinj_mv
+    if {$test} {
+        return [expr {3.0 + 150.0 * 50e-15 * $vinj_mv * 1e-3 * 1e15}]
+    }
+    set vos 0.0
+    if {$sel == 1} {
+        set vos [expr {$offset_p + ($trimp - 64) * 0.13e-3}]
+    } elseif {$sel == 2} {
+        set vos [expr {$offset_n + ($trimn - 64) * 0.13e-3}]
+    }
+    return [expr {round(3.0 - $vos / 100e-6 * 150.0 / 133.0)}]
+}
+
+proc standin::run {keys} {
+    variable batches
+    lappend batches $keys
+    set codes [dict create]
+    foreach key $keys {
+        dict set codes $key [code $key]
+    }
+    return $codes
+}
+
+proc standin_replay {offset_p offset_n} {
+    set standin::offset_p $offset_p
+    set standin::offset_n $offset_n
+    set standin::batches {}
+    channel::spice::replay standin::run
+}
+
+# The same program read directly, one reading at a time
+proc standin_direct {offset_p offset_n} {
+    set standin::offset_p $offset_p
+    set standin::offset_n $offset_n
+    channel::run {apply {{sel trimp trimn test vinj_mv n seed} {
+        standin::code [channel::spice::key $sel $trimp $trimn $test $vinj_mv]
+    }}}
+}
+
+puts "replay in rounds against the program read directly"
+foreach {offset_p offset_n} {1.0e-3 -2.0e-3 -2.0e-3 1.0e-3} {
+    set case "offsets [expr {$offset_p * 1e3}] mV (P) and [expr {$offset_n * 1e3}] mV (N)"
+    set direct [standin_direct $offset_p $offset_n]
+    set replayed [standin_replay $offset_p $offset_n]
+    foreach name {zero gain code_p residual_p code_n residual_n} {
+        expect "$case: $name as read directly" { dict get $replayed $name } [dict get $direct $name] 1e-9
+    }
+    # 3 calibration readings, then 9 codes an amplifier; the guesses add one reading a round
+    expect "$case: five rounds" { dict get $replayed rounds } 5
+    expect "$case: at most 7 readings a round" {
+        tcl::mathfunc::max {*}[lmap batch $standin::batches {llength $batch}]
+    } 7
+    expect "$case: no reading run twice" {
+        set all [concat {*}$standin::batches]
+        expr {[llength $all] == [llength [lsort -unique $all]]}
+    } 1
+}
+# P: 1.0 mV - (code - 64) 0.13 mV crosses zero at code 56.3, N: -2.0 mV at code 79.4
+set replayed [standin_replay 1.0e-3 -2.0e-3]
+expect "P lands on code 56" { dict get $replayed code_p } 56
+expect "N lands on code 79" { dict get $replayed code_n } 79
+expect "the first round is the zero, the two gain readings and each search's two ends" {
+    lsort [lindex $standin::batches 0]
+} [lsort [list {3 64 64 0 0.000} {0 64 64 1 40.000} {0 64 64 1 -40.000} \
+    {1 0 64 0 0.000} {1 127 64 0 0.000} {2 64 0 0 0.000} {2 64 127 0 0.000}]]
+
+puts "broken runs"
+expect_error "a runner that leaves out a reading fails" {
+    channel::spice::replay {apply {{keys} { dict create }}}
+}
+expect_error "a runner that returns a garbled code fails" {
+    channel::spice::replay {apply {{keys} {
+        set codes [dict create]
+        foreach key $keys { dict set codes $key "nan?" }
+        return $codes
+    }}}
+}
+expect_error "a runner that fails fails the replay" {
+    channel::spice::replay {apply {{keys} { error "ngspice exited with an error" }}}
+}
+
+puts "the deck of one reading"
+set channel::spice::header /tmp/header.spice
+set channel::spice::netlist /tmp/netlist.spice
+set channel::spice::vdd 1.8
+set channel::spice::planted {p 1.234e-3 n -2.345e-3}
+# SEL = 10 (N), trim P 64, trim N 83 = 1010011
+set text [channel::spice::deck {2 64 83 0 0.000}]
+proc pin {text name} {
+    if {![regexp -line "^vpin_$name $name 0 (\\S+)$" $text -> value]} {
+        error "no source on pin $name"
+    }
+    return $value
+}
+expect "SEL1 high for SEL = 10" { pin $text sel1 } 1.8 1e-12
+expect "SEL0 low for SEL = 10" { pin $text sel0 } 0.0 1e-12
+foreach k {6 5 4 3 2 1 0} bit {1 0 1 0 0 1 1} {
+    expect "trim N bit $k of 83" { pin $text tn$k } [expr {$bit * 1.8}] 1e-12
+}
+expect "trim P bit 6 of 64" { pin $text tp6 } 1.8 1e-12
+expect "trim P bit 0 of 64" { pin $text tp0 } 0.0 1e-12
+expect "the electrode at VCM + 2.345 mV plants -2.345 mV on N" {
+    regexp -line {^\.param field=0 gap=2u vf=(\S+)$} $text -> vf
+    set vf
+} 2.345e-3 1e-12
+expect "the channel bench is inlined, with no include left but the header and netlist" {
+    llength [regexp -all -inline -line {^\s*\.include\s} $text]
+} 2
+expect "the second conversion is the reading" { regexp -line {^meas tran reading find v\(code\) when v\(valid\)=0.9 rise=2$} $text } 1
+set text [channel::spice::deck {0 64 64 1 -40.000}]
+expect "an injected reading at -40 mV sets vinj_step" {
+    regexp -line {^\.param vinj_step=(\S+) test=1$} $text -> step
+    set step
+} -0.04 1e-12
+expect "no offset planted outside SEL = 01 and 10" {
+    regexp -line {^\.param field=0 gap=2u vf=(\S+)$} $text -> vf
+    set vf
+} 0.0 1e-12
+expect_error "a deck of a missing bench file fails" { channel::spice::flatten benches/nofile.spice }
+
+finish
