@@ -436,3 +436,29 @@ run of 259ba51 the six field and inject runs started last, beside each other, an
 time-out of 30 minutes ended all six, so field_tt, field_corners, the three gain rows, idd and the
 goals had no value and the sign-off failed. The two benches now declare 90 minutes; the time
 was not shortened by a coarser step, which would move the codes.
+
+Channel trim on the transistors: cells left out of the netlist
+--------------------------------------------------------------
+
+The first run of the trim program's ngspice reader (make trim-channel-ngspice) stopped at its
+first deck on "too few nodes: xbdem demod": a command bench's netlist holds the cells its `cell`
+list names and the standard cells those cells use, and the channel's top level uses four kit cells
+(buf_2, inv_2, nand2_1, buf_1) that no leaf does. The bench's list in trim/channel.toml now names
+them. A whole-channel reading then takes about 25 minutes from the schematics with seven at once,
+so a search of both amplifiers, bisection step by bisection step, would take eight rounds; the
+reader runs the two readings that can follow each reading with it, which makes five.
+
+Channel trim on the transistors: single conversions not settled
+---------------------------------------------------------------
+
+In the run of make trim-channel-ngspice on 5583de1 (tt, schematics, 27 readings), the first and
+second conversions after RST_N differ by up to 5 codes at the same trim code with no noise
+(P at code 47: 12 then 7; N at code 75: 5 then 10), and the second conversions near zero are not
+monotone in the code (P reads 7 codes at 47 and 8 at 49, N reads 3 at 77 and 5 at 78, and P reads
+1 code at 51, 53 and 54, where the trim sweep moves 0.13 mV a code). The search landed
+P on code 55 and N on 79, which by the trim sweep in reset leave 166 and -201 uV of the planted
+1.234 and -2.345 mV, one code from the DC program's 54 and 80. The chop alternates within each
+period, not between conversions, so it is not the cause; the slow settling of the sense amplifiers
+after the release is the likely one and has not been traced. Not fixed: a reading on the
+transistors would need the mean of several conversions after a longer wait, each about 67 us more
+of transient. Open in signoff/pending.

@@ -69,7 +69,9 @@ plan, and are checked against the repaired circuits.
      - blocks the tester's trim
      - The tester pulses RST_N after every change, waits out the start-up, discards one conversion
        and needs two agreeing readings.
-     - trim program's channel mode (not built yet, listed in signoff/pending)
+     - trim program's channel mode (trim/channel.tcl) on the model (tests/trim_channel_test.tcl)
+       and on the transistors (make trim-channel-ngspice, recorded in the README; its codes sit one
+       code from the DC program's, open in signoff/pending)
    * - R9
      - Leakage into the sense node (reset-switch junctions, the simulator's gmin) moves the output
        by tens to hundreds of mV.
@@ -81,7 +83,7 @@ plan, and are checked against the repaired circuits.
        loses a slot and leaks DC as codes.
      - costs margin
      - 13 slots after a 6-CLK guard, 60 CLK a half needed, and a short half withholds VALID.
-     - field and inject benches; the logic bench (not built yet) holds the short-half case
+     - field and inject benches; the logic bench holds the short-half case
    * - R11
      - The demodulator amplifier's own offset adds with one sign on all 26 transfers (27 codes for
        2 mV), reads as field and misleads the tester's trim, while every offset row still passes.
@@ -89,8 +91,7 @@ plan, and are checked against the repaired circuits.
      - The amplifier's inputs and outputs are chopped between the two halves, so its offset
        cancels. SEL = 11 puts both demodulator inputs on VCM and gives the zero code to subtract.
      - demodoff bench over six mismatch samples at every corner (row demod_offset); the
-       channel's zero-code reading belongs to the trim program's channel mode, which is not built
-       yet and is listed in signoff/pending
+       channel's zero-code reading is the trim program's channel mode's (trim/channel.tcl)
    * - R12
      - One channel conversion has about 180 uV rms of noise in an offset reading, so a tester trim
        from two agreeing readings ships parts above 150 uV. ngspice's transient is noiseless and
@@ -98,7 +99,8 @@ plan, and are checked against the repaired circuits.
      - blocks the tester's trim
      - Each tester offset reading is the mean of 256 conversions or more, and the search is checked
        on the model with the estimated noise added.
-     - model and trim channel mode (not built yet, listed in signoff/pending)
+     - the model bench and the trim program's channel mode on the model with its noise
+       (tests/trim_channel_test.tcl)
    * - R13
      - Reset released before the filtered trim bias settles leaves part of a large trim to appear
        62-fold at the outputs, beyond the demodulator's range for seconds.

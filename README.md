@@ -64,7 +64,16 @@ The model's gain is within 0.56 % (tt), 0.55 % (ss_cold) and 0.75 % (ff_hot) of 
 gain in the rows above. The gm-tracking trim holds a 5 mV offset in series with one input to 149 uV
 or less over -40 to 85 C, against 400 uV. The tester's trim through the channel, on the model at
 typical with its noise on, lands planted offsets of 1.234, -2.345, -3.1 and 0.77 mV within 60 uV
-(`tests/trim_channel_test.tcl`, run by `make test`); it has not been run on the transistors.
+(`tests/trim_channel_test.tcl`, run by `make test`). On the transistors (`make trim-channel-ngspice`:
+`signoff sim trim/channel.toml trim_channel --corner tt --schematic`, from the schematics at typical,
+run of revision 5583de1, 27 whole-channel transients in 5 rounds, 117 minutes on 7 cores) the same
+program read a zero of 0 codes and an injection gain of 146.75 codes per fC, and landed the
+1.234 mV planted on P on code 55 (read 0 uV) and the -2.345 mV planted on N on code 79 (read
++90.6 uV). Each of those readings is a single conversion, since the transient has no noise. By the
+trim sweep of the amplifier in reset at the same corner, codes 55 and 79 leave 166 and -201 uV of
+the planted offsets, where codes 54 and 80 would leave 32 and -68 uV: with no noise, the second
+conversion after RST_N still differs from the first by up to 5 codes, and the readings near zero
+are not monotone in the code. That case is open in `signoff/pending`.
 
 The four planted faults were caught in the CI run: wide_reset_switch (dcpath_corner), lost_slot
 (logic_bench), short_msb (model_inl) and the layout fault of signoff/sense_amp.toml. That run took
@@ -92,6 +101,7 @@ that every failing item is listed in `signoff/pending`.
 | `make picture` | renders the drawn core into `doc/sense_amp_layout.png` |
 | `make logic` | runs the controller and the model through the logic bench in Icarus and prints its failures and unknown outputs after reset |
 | `make trim-channel` | runs the tester's trim through the channel (SEL, zero at SEL = 11, gain from injection, RST_N after every code, 256 conversions a reading) on the real-number model at typical with its noise on, with 1.234 mV and -2.345 mV planted on the two amplifiers (about half a minute) |
+| `make trim-channel-ngspice` | runs the same trim program on the transistors in ngspice at typical from the schematics (`trim/channel.toml`), each reading a whole-channel transient of one discarded and one read conversion, the planted offsets applied as the field electrode's voltage during each amplifier's readings; up to seven readings at once in five rounds, about two hours |
 | `make datasheet` | writes the datasheet's table from the last sign-off run's values |
 | `make flow` | runs the controller through the kit's stock OpenROAD flow in `build/flow` (about 2 minutes on 2 cores) and prints its worst setup slack at the slow corner, its worst hold slack and its routing and antenna violations |
 
