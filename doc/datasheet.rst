@@ -157,7 +157,8 @@ that the codes it finds leave both amplifiers within 150 uV (the model, from the
 schematics, with each reading a single conversion of a whole-channel transient (the transient has
 no noise) and the planted offsets applied as the field electrode's voltage during each amplifier's
 readings. In the run of revision 5583de1 it landed 1.234 mV on P on code 55 and -2.345 mV on N on
-code 79. By the trim sweep of the amplifier in reset, those codes leave 166 and -201 uV, one code
+code 79. By the trim sweep of the amplifier in reset (``signoff sim signoff/readout.toml trimsweep
+--corner tt --schematic --samples 0``, schematics), those codes leave 166 and -201 uV, one code
 from the DC program's 54 and 80 (32 and -68 uV): a single conversion after one discarded one still
 moves by up to 5 codes, so on the transistors the search needs the mean of several conversions
 too. This is open (signoff/pending).

@@ -70,7 +70,8 @@ run of revision 5583de1, 27 whole-channel transients in 5 rounds, 117 minutes on
 program read a zero of 0 codes and an injection gain of 146.75 codes per fC, and landed the
 1.234 mV planted on P on code 55 (read 0 uV) and the -2.345 mV planted on N on code 79 (read
 +90.6 uV). Each of those readings is a single conversion, since the transient has no noise. By the
-trim sweep of the amplifier in reset at the same corner, codes 55 and 79 leave 166 and -201 uV of
+trim sweep of the amplifier in reset at the same corner (`signoff sim signoff/readout.toml trimsweep
+--corner tt --schematic --samples 0`, schematics), codes 55 and 79 leave 166 and -201 uV of
 the planted offsets, where codes 54 and 80 would leave 32 and -68 uV: with no noise, the second
 conversion after RST_N still differs from the first by up to 5 codes, and the readings near zero
 are not monotone in the code. That case is open in `signoff/pending`.
