@@ -66,7 +66,8 @@ proc channel::spice::suppose {key} {
         return 0.0
     }
     if {$test} {
-        return [expr {$vinj_mv > 0 ? 266.0 : -266.0}]
+        # the nominal gain's codes for the injected charge, with the level's sign
+        return [expr {$channel::nominal_gain * $channel::cinj_f * $vinj_mv * 1e-3 * 1e15}]
     }
     set zero_key [key 3 64 64 0 0.0]
     set zero 0.0
