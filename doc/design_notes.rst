@@ -462,3 +462,17 @@ period, not between conversions, so it is not the cause; the slow settling of th
 after the release is the likely one and has not been traced. Not fixed: a reading on the
 transistors would need the mean of several conversions after a longer wait, each about 67 us more
 of transient. Open in signoff/pending.
+
+Comparator clock gate not timed
+-------------------------------
+
+The comparator's clock was gated by a latch written in the controller and an AND with CLK's
+inverse. Synthesis made them two separate cells, and at CLK's rise the latch's output had to move
+after CLK's fall reached the AND: 0.28 ns later at the fast corner, read by hand from the routed
+controller. OpenSTA timed no check there, since the gated clock reaches no register. Synthesis now
+takes the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, on CLK's inverse, whose latch
+and gate are one characterised cell; simulation keeps the same latch and gate written out. OpenSTA
+times the enable at the cell's GATE pin as a clock gating check: 258.8 ns of setup and 261.2 ns of
+hold slack at the slow corner, 259.9 and 260.6 ns at the fast one (report_checks on the routed
+controller of signoff sim signoff/readout.toml flow). The flow ends with 9.386 ns of setup and
+0.141 ns of hold slack and no violation.

@@ -180,13 +180,20 @@ module readout_ctrl (
     // It is also clocked in reset and while sampling, because its output latch can power up
     // half-set and spoil the first decision.
     // The enable passes while CLK is high and is held while CLK is low, so an enable that moves
-    // at a CLK edge can't cut or stretch a pulse. The latch is written here rather than taken from
-    // the kit's sky130_fd_sc_hd__dlclkp, whose model would add the kit's primitives and cell
-    // library to every Icarus and d_cosim build.
+    // at a CLK edge can't cut or stretch a pulse. Synthesis takes the kit's integrated clock gate,
+    // sky130_fd_sc_hd__dlclkp, on CLK's inverse: its latch and gate are one characterised cell, and
+    // the flow times the enable at the cell's GATE pin. Simulation takes the same latch and gate
+    // written out, so that no Icarus or d_cosim build needs the kit's cell models.
+    logic cmp_enable_d;
+    assign cmp_enable_d = sar_busy | adc_sample | ~rst_sync;
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 cmp_gate (.CLK(~clk), .GATE(cmp_enable_d), .GCLK(cmp_clk));
+`else
     logic cmp_enable;
     always_latch
-        if (clk) cmp_enable <= sar_busy | adc_sample | ~rst_sync;
+        if (clk) cmp_enable <= cmp_enable_d;
     assign cmp_clk = cmp_enable & ~clk;
+`endif
 
     // Hold the amplifiers in reset until a DEMOD edge
     // At that edge both plates hold C0, so the charge that reset leaves behind is the same on

@@ -58,7 +58,7 @@ are listed in `signoff/pending`.
 | model: field resolution in 100 Hz (an estimate from .noise) | recorded | 3.98 | 3.84 | 4.08 | M, CI run |
 | model: ADC DNL with the kit's MIM mismatch | recorded | 0.084 | | | M, 8 samples at tt, CI run |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model at nominal values in Icarus, CI run |
-| setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.381, 0.205, 0 | | | stock OpenROAD flow, slow and fast Liberty, CI run |
+| setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.386, 0.141, 0 | | | stock OpenROAD flow, slow and fast Liberty, `signoff sim signoff/readout.toml flow` with the kit's clock gate |
 
 The model's gain is within 0.56 % (tt), 0.55 % (ss_cold) and 0.75 % (ff_hot) of the transistors' injection
 gain in the rows above. The gm-tracking trim holds a 5 mV offset in series with one input to 149 uV
