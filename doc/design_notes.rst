@@ -476,3 +476,27 @@ times the enable at the cell's GATE pin as a clock gating check: 258.8 ns of set
 hold slack at the slow corner, 259.9 and 260.6 ns at the fast one (report_checks on the routed
 controller of signoff sim signoff/readout.toml flow). The flow ends with 9.386 ns of setup and
 0.141 ns of hold slack and no violation.
+
+Reset loop margin: the reset Miller capacitor
+---------------------------------------------
+
+The third attempt on the reset follower's margin (41.6 degrees at ff_hot, 46.5 at ss_cold and
+55.3 at tt with every drawn leaf extracted, after the two attempts in "Reset loop margin after
+extraction" and "Reset loop and the trim DAC's wiring"). Runs of the loop bench at ff_hot with the
+tia's schematic and the other leaves extracted, which read 44.6 degrees as drawn:
+
+- The zero resistor is not the lever. At 11.25 um it read 46.0 degrees but the crossover moved from
+  3.6 to 7.6 MHz, because the zero fell under the output pole and the gain flattened near 0 dB; at
+  15 um it read 26.5 and at 4.5 um the loop was unstable.
+- A Miller switch twice as wide read 43.8 degrees.
+- The reset Miller capacitor at 8, 10 and 12 units instead of 6 read 52.3, 58.8 and 64.4 degrees:
+  the zero and the crossover both move down, away from the pole of RZ with the first-stage output's
+  capacitance, which the trim DAC's wiring raises.
+
+The reset Miller capacitor is now 10 units (27 pF), two more columns in the drawing (DRC and LVS of
+signoff run signoff/sense_amp.toml --only drc,lvs pass; the tia grows to 0.118 mm2). With every
+drawn leaf extracted the follower reads 62.8 degrees at tt, 48.3 at ss_cold and 55.6 at ff_hot
+(signoff sim signoff/readout.toml loop --corner tt,ss_cold,ff_hot); the sense loop is unchanged at
+88.3 to 92.5. At ss_cold the crossover stays near 10 MHz at 6, 10 and 12 units with the tia's
+schematic (9.1 MHz drawn), where RZ is high and the gain flat, so more capacitance no longer helps
+there.

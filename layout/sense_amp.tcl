@@ -769,7 +769,7 @@ proc draw_tia_caps {floor} {
     set pitch [expr {$unit + 1.86 + 3.0}]
     set x0 [expr {$right_x + 3.0 + $unit / 2.0 + 0.93}]
     set y [expr {$low + $unit + 1.0}]
-    foreach name {cc0 cc1 cr0 cr1 cr2} column {0 1 2 3 4} {
+    foreach name {cc0 cc1 cr0 cr1 cr2 cr3 cr4} column {0 1 2 3 4 5 6} {
         set x [expr {$x0 + $column * $pitch}]
         set cap [mim_column $name $unit 2 $x $y]
         set bottom_net [expr {[string match cc* $name] ? "OUT" : "NR"}]

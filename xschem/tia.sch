@@ -132,10 +132,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CC[3:0] model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 300 170 0 0 {name=l60 lab=NZ}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l61 lab=OUT}
 T {Miller cap} 340 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CR[5:0] model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CR[9:0] model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l62 lab=NZ}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l63 lab=NR}
-T {reset Miller cap, switched in while RST is high to slow the follower below the plate pole} 640 140 0 0 0.2 0.2 {}
+T {reset Miller cap, switched in while RST is high to slow the follower below the plate pole; 10 units hold 45 deg with the trim DAC's wiring on TRIMA and TRIMB} 640 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MS L=0.15 W=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

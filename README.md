@@ -45,7 +45,7 @@ are listed in `signoff/pending`.
 | largest trim step, sense amplifier alone, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.135 | E, CI run of signoff/sense_amp.toml |
 | input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.0 | 22.7 | E, CI run |
 | sense loop phase margin | >= 55 deg | 89.8 | 92.5 | 88.3 | E, with the demodulator's schematic as its load (so signoff names it schematic), CI run |
-| reset loop phase margin (printed) | 45 deg | 55.3 | 46.5 | 41.6 | E, CI run |
+| reset loop phase margin (printed) | 45 deg | 62.8 | 48.3 | 55.6 | E, `signoff sim signoff/readout.toml loop --corner tt,ss_cold,ff_hot` with the reset Miller capacitor at 10 units |
 | DC path corner | <= 50 Hz | 0.080 | 0.0026 | 34.2 | E, CI run |
 | start-up after reset | <= 200 us | 0.0001 | 0.0001 | 0.0001 | E with S, CI run: the nodes are within 1 mV at the release, since the trim bias settles during reset |
 | integrator loop phase margin | >= 55 deg | 67.3 | 68.1 | 66.0 | S, CI run |
