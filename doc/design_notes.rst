@@ -500,3 +500,28 @@ drawn leaf extracted the follower reads 62.8 degrees at tt, 48.3 at ss_cold and 
 88.3 to 92.5. At ss_cold the crossover stays near 10 MHz at 6, 10 and 12 units with the tia's
 schematic (9.1 MHz drawn), where RZ is high and the gain flat, so more capacitance no longer helps
 there.
+
+Feedback capacitance of the drawn tia: attempts
+-----------------------------------------------
+
+The drawn tia put 21.4 fF in parallel with Cf, read from the extracted netlist of the loop bench's
+run as the capacitance from SENS to OUT (10.0 fF) and to the pseudo-resistor's inner nodes
+(11.4 fF). Three attempts; each was checked by Magic DRC and netgen LVS (signoff run
+signoff/sense_amp.toml --only drc,lvs) and read from the extraction of signoff sim
+signoff/readout.toml loop --corner tt:
+
+- Moving the OUT spine away from the SENS spine gained 2 fF (see "Channel gain lost in the drawn
+  tia").
+- The pseudo-resistor's inner nodes ran their tracks across the row's width to spines on the rail
+  beside SENS's, and SENS's tracks lay between theirs. They now join at short spines just left of
+  the pseudo-resistor row: 16.6 fF (10.7 to OUT, 5.9 to the inner nodes).
+- SENS's tracks are now narrow and at twice the pitch, as TRIMA's and TRIMB's are: 13.4 fF (10.3 to
+  OUT, 3.1 to the inner nodes).
+
+What is left is mostly SENS to OUT at the Cf array: the fringe between the plates of the two units
+outside the MIM device and their plate wiring. The block run of the model bench reads Cf as
+115.0 fF at tt, and its injection gain rose from 134.25 to 136.25 LSB/fC (signoff sim
+signoff/readout.toml model --corner tt --samples 0). The demodulator's Cs/Ci stays 4/6: the field
+bench reads codes 250 and -255 at tt (1.4%), -14.1% at ss_cold and +13.1% at ff_hot, against
+3.1%, 15.8% and 10.9% before (signoff sim signoff/readout.toml field --corner tt,ss_cold,ff_hot).
+Shielding the Cf array itself is not done.

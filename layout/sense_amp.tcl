@@ -348,9 +348,14 @@ set tia_nets {OUT VDD RST IB VSS VCM SENS GATE TAIL TRIMA TRIMB CASA NB CASB NZ 
 set tia_ports {VDD VSS IB VCM SENS GATE OUT RST TRIMA TRIMB}
 set tia_axis 126.0
 set tia_track_pitch 1.0
-set tia_quiet {TRIMA TRIMB}
+set tia_quiet {TRIMA TRIMB SENS}
+# The pseudo-resistor's inner nodes join their up and down tracks at short spines just left of
+# the pseudo-resistor row, not at the rail of spines. Tracks run from the rail beside SENS's
+# across the row's width put about 11 fF from SENS to these nodes, in parallel with Cf.
+set tia_local_x {PSEUDO1 8.8 PSEUDO 7.5 PSEUDO2 6.2}
 
 proc spine_x {net} {
+    if {[dict exists $::tia_local_x $net]} {return [dict get $::tia_local_x $net]}
     return [expr {-1.5 - 1.3 * [lsearch -exact $::tia_nets $net]}]
 }
 

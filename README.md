@@ -50,7 +50,7 @@ are listed in `signoff/pending`.
 | start-up after reset | <= 200 us | 0.0001 | 0.0001 | 0.0001 | E with S, CI run: the nodes are within 1 mV at the release, since the trim bias settles during reset |
 | integrator loop phase margin | >= 55 deg | 67.3 | 68.1 | 66.0 | S, CI run |
 | demodulator held offset (the project's own row) | <= 1 LSB | 0.24 | 0.34 | 0.26 | S, 6 samples a corner, CI run |
-| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 3.13 | 15.8 | 10.9 | E with S, signoff sim field |
+| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 1.37 | 14.1 | 13.1 | E with S, `signoff sim signoff/readout.toml field --corner tt,ss_cold,ff_hot` with SENS's tracks at twice the pitch |
 | supply current, converting | <= 0.75 mA | 0.471 | | | E with S, signoff sim field |
 | injection gain | 65 to 200 LSB/fC | 135 | 135.5 | 133.75 | E with S, signoff sim inject |
 | model: injection gain | recorded; within 2 % of the transistors' | 134.25 | 134.75 | 132.75 | M, CI run |
