@@ -525,3 +525,30 @@ signoff/readout.toml model --corner tt --samples 0). The demodulator's Cs/Ci sta
 bench reads codes 250 and -255 at tt (1.4%), -14.1% at ss_cold and +13.1% at ff_hot, against
 3.1%, 15.8% and 10.9% before (signoff sim signoff/readout.toml field --corner tt,ss_cold,ff_hot).
 Shielding the Cf array itself is not done.
+
+Trim step window: attempts
+--------------------------
+
+The plan holds every step within 0.105 to 0.15 mV at every corner and sample; the extracted sweep
+reads 0.100 to 0.167 mV (see "Replica offset against the step window"). With the schematics at
+tt, six samples, the trim DAC as built reads steps of 0.108 to 0.160 mV (signoff sim
+signoff/readout.toml trimsweep --schematic --corner tt --samples 6).
+
+- First attempt, V_unit doubled: the divider's taps two units either side of its middle (28:4:28,
+  V_unit 40 mV) and 88 reference stacks instead of 44, so that the nominal step stays 0.13 mV and
+  the replica's offset is half as large against V_unit. On the schematics, six samples a corner,
+  the steps read 0.115 to 0.150 mV at tt, 0.113 to 0.147 at ss_cold and 0.113 to 0.157 at ff_hot,
+  and the spread of the largest step fell from 0.0153 to 0.0081 mV (1 sigma) at tt. It was drawn
+  (the array grew by eleven rows; DRC and LVS passed) and four extracted samples at tt read 0.118 to
+  0.147 mV. It is not kept: at 40 mV the replica's tanh error is about 10% at 27 C in weak
+  inversion, 8% at 85 C and 16% at -40 C (with n of about 1.3, an estimate, not simulated), where
+  the plan asks for under 2% so that a trim set at 27 C holds over temperature.
+  The layout and schematic went back to 29:2:29 and 44 stacks.
+- A larger replica at V_unit 20 mV, by arithmetic from the kit's mismatch: the replica's 1.85 mV
+  (1 sigma) at two 10/1 units a side must fall to 1 mV, 5% of V_unit, which needs 3.4 times the
+  area. Seven units a side at the pair's density would draw about 61 uA of replica tail against the
+  trim DAC's 25 uA. Not run.
+
+Neither holds the window within the plan's other limits, so the row stays open; a third attempt,
+for example chopping the replica's inputs and outputs so that its offset averages out in the
+unit bias filter, is not designed.
