@@ -552,3 +552,22 @@ signoff/readout.toml trimsweep --schematic --corner tt --samples 6).
 Neither holds the window within the plan's other limits, so the row stays open; a third attempt,
 for example chopping the replica's inputs and outputs so that its offset averages out in the
 unit bias filter, is not designed.
+
+Channel trim on the transistors: conversions after the release
+--------------------------------------------------------------
+
+The second attempt on the unsettled single conversions: the reader's decks for P (tt, schematics,
+1.234 mV planted) with five conversions after RST_N instead of two, run by hand with ngspice.
+
+- With the reader's largest time step of 50 ns, codes 49, 51, 53 and 55 read 9 8 8 8 8, 3 1 4 1 1,
+  -1 1 0 1 1 and 0 0 0 0 0: at 51 and 53 the conversions still move by up to 3 codes after the
+  second, with no trend.
+- At code 53 with a largest step of 5 ns they read 3 1 0 0 0: the conversion settles within three
+  conversions of the release and then holds.
+
+So two causes add: the release needs about three conversions, and a 50 ns step moves single
+conversions by a few codes near zero, as the comparator's deck showed before (see "Model bench:
+the comparator's offset read as 29 mV"). The fix for the reader is to discard two conversions,
+take the mean of the next three, and run at a largest step of 5 ns. A reading then takes about
+85 minutes from the schematics with eight runs on eight cores, against 25 minutes now, so the
+whole program (27 readings in 5 rounds) would take about seven hours; it is not built or run yet.
