@@ -569,5 +569,5 @@ So two causes add: the release needs about three conversions, and a 50 ns step m
 conversions by a few codes near zero, as the comparator's deck showed before (see "Model bench:
 the comparator's offset read as 29 mV"). The fix for the reader is to discard two conversions,
 take the mean of the next three, and run at a largest step of 5 ns. A reading then takes about
-85 minutes from the schematics with eight runs on eight cores, against 25 minutes now, so the
+85 minutes from the schematics beside eight other runs on eight cores, against 25 minutes now, so the
 whole program (27 readings in 5 rounds) would take about seven hours; it is not built or run yet.
