@@ -565,9 +565,14 @@ The second attempt on the unsettled single conversions: the reader's decks for P
 - At code 53 with a largest step of 5 ns they read 3 1 0 0 0: the conversion settles within three
   conversions of the release and then holds.
 
-So two causes add: the release needs about three conversions, and a 50 ns step moves single
+- At a largest step of 5 ns, codes 54 and 55 read -3 1 -3 -3 -3 and 0 0 0 0 0.
+
+So three causes add. The release needs about three conversions, and a 50 ns step moves single
 conversions by a few codes near zero, as the comparator's deck showed before (see "Model bench:
-the comparator's offset read as 29 mV"). The fix for the reader is to discard two conversions,
-take the mean of the next three, and run at a largest step of 5 ns. A reading then takes about
-85 minutes from the schematics beside eight other runs on eight cores, against 25 minutes now, so the
-whole program (27 readings in 5 rounds) would take about seven hours; it is not built or run yet.
+the comparator's offset read as 29 mV"). Even settled and at 5 ns, codes 53, 54 and 55 read 0, -3
+and 0, where the trim sweep moves the offset 0.13 mV (about 2.7 LSB) a code, so the channel's
+conversion is not monotone near zero. That third cause is not traced. A reader that discards two
+conversions, takes the mean of the next three and steps at 5 ns would remove the first two only.
+It is not built: a reading would take about 85 minutes from the schematics beside eight other
+runs on eight cores, against 25 minutes now, so the whole program (27 readings in 5 rounds) would
+take about seven hours.
