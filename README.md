@@ -74,7 +74,10 @@ trim sweep of the amplifier in reset at the same corner (`signoff sim signoff/re
 --corner tt --schematic --samples 0`, schematics), codes 55 and 79 leave 166 and -201 uV of
 the planted offsets, where codes 54 and 80 would leave 32 and -68 uV: with no noise, the second
 conversion after RST_N still differs from the first by up to 5 codes, and the readings near zero
-are not monotone in the code. That case is open in `signoff/pending`.
+are not monotone in the code. Decks of the same reader run by hand with five conversions show a
+conversion settling within three of the release, single conversions moved by up to 3 codes by the
+reader's 50 ns largest step, and, settled at a 5 ns step, readings of 0, -3 and 0 codes at trim
+codes 53, 54 and 55 (schematics, tt; see the design notes). That case is open in `signoff/pending`.
 
 The four planted faults were caught in the CI run: wide_reset_switch (dcpath_corner), lost_slot
 (logic_bench), short_msb (model_inl) and the layout fault of signoff/sense_amp.toml. That run took
