@@ -26,43 +26,40 @@ input voltage over temperature and process.
 The channel's rows are judged by `signoff run signoff/readout.toml`, which simulates the tia, the
 trim DAC, inject and the bias block from their extracted layouts (capacitance only) and the
 demodulator and ADC from their schematics. The figures below come from the clean-clone CI run of
-revision 259ba51 (`bash .ci/run`, both configurations), except the field and injection rows: that
-run stopped the field and inject benches at the default 30-minute time-out, so their figures come
-from `signoff sim signoff/readout.toml field inject` on this revision, which gives those benches 90
-minutes. E marks every drawn leaf extracted, S schematics, M the real-number model (its parameters
+revision cab2a9d (`bash .ci/run`, both configurations), except the rows that name another run. E marks every drawn leaf extracted, S schematics, M the real-number model (its parameters
 from block runs at the corner). Rows with mismatch give the worst of all their samples. Open items
 are listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist and run |
 |---|---|---|---|---|---|
-| offset after trim at 27 C | <= 150 uV | 61.6 | 61.2 | 60.0 | E, 12 samples a corner, CI run |
-| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 77.6 | 71.7 | 85.5 | E, 12 samples a corner, CI run |
-| the same, 5 mV in series with one input (recorded) | | 101.6 | 149.1 | 106.3 | E, same runs |
-| trim reach below the middle | <= -6 mV | -7.46 | -7.31 | -7.55 | E, 6 samples a corner, CI run |
-| trim reach above the middle | >= 6 mV | 7.36 | 7.22 | 7.45 | E, same runs |
-| largest trim step | <= 0.2 mV | 0.166 | 0.164 | 0.167 | E, same runs |
-| smallest trim step | >= 0 mV | 0.103 | 0.100 | 0.105 | E, same runs |
+| offset after trim at 27 C | <= 150 uV | 69.9 | 67.4 | 67.9 | E, 12 samples a corner, CI run |
+| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 99.0 | 93.8 | 90.1 | E, 12 samples a corner, CI run |
+| the same, 5 mV in series with one input (recorded) | | 101.6 | 149.1 | 106.3 | E, CI run of revision 259ba51, before the tia's reset Miller capacitor and SENS tracks changed |
+| trim reach below the middle | <= -6 mV | -7.36 | -7.23 | -7.44 | E, 6 samples a corner, CI run |
+| trim reach above the middle | >= 6 mV | 7.24 | 7.11 | 7.32 | E, same runs |
+| largest trim step | <= 0.2 mV | 0.155 | 0.152 | 0.156 | E, same runs |
+| smallest trim step | >= 0 mV | 0.104 | 0.102 | 0.106 | E, same runs |
 | largest trim step, sense amplifier alone, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.135 | E, CI run of signoff/sense_amp.toml |
 | input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.0 | 22.7 | E, CI run |
-| sense loop phase margin | >= 55 deg | 89.8 | 92.5 | 88.3 | E, with the demodulator's schematic as its load (so signoff names it schematic), CI run |
+| sense loop phase margin | >= 55 deg | 89.9 | 92.5 | 88.3 | E, with the demodulator's schematic as its load (so signoff names it schematic), CI run |
 | reset loop phase margin (printed) | 45 deg | 62.8 | 48.3 | 55.6 | E, `signoff sim signoff/readout.toml loop --corner tt,ss_cold,ff_hot` with the reset Miller capacitor at 10 units |
-| DC path corner | <= 50 Hz | 0.080 | 0.0026 | 34.2 | E, CI run |
+| DC path corner | <= 50 Hz | 0.076 | 0.0025 | 32.3 | E, CI run |
 | start-up after reset | <= 200 us | 0.0001 | 0.0001 | 0.0001 | E with S, CI run: the nodes are within 1 mV at the release, since the trim bias settles during reset |
 | integrator loop phase margin | >= 55 deg | 67.3 | 68.1 | 66.0 | S, CI run |
 | demodulator held offset (the project's own row) | <= 1 LSB | 0.24 | 0.34 | 0.26 | S, 6 samples a corner, CI run |
-| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 1.37 | 14.1 | 13.1 | E with S, `signoff sim signoff/readout.toml field --corner tt,ss_cold,ff_hot` with SENS's tracks at twice the pitch |
-| supply current, converting | <= 0.75 mA | 0.471 | | | E with S, signoff sim field |
-| injection gain | 65 to 200 LSB/fC | 135 | 135.5 | 133.75 | E with S, signoff sim inject |
-| model: injection gain | recorded; within 2 % of the transistors' | 134.25 | 134.75 | 132.75 | M, CI run |
-| model: INL over 17 injection levels | <= 2 LSB | 0.43 | 0.37 | 0.41 | M, CI run |
-| model: field resolution in 100 Hz (an estimate from .noise) | recorded | 3.98 | 3.84 | 4.08 | M, CI run |
+| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 1.37 | 14.1 | 13.1 | E with S, CI run |
+| supply current, converting | <= 0.75 mA | 0.471 | | | E with S, CI run |
+| injection gain | 65 to 200 LSB/fC | 136.25 | 138.25 | 136.25 | E with S, CI run |
+| model: injection gain | recorded; within 2 % of the transistors' | 136.25 | 136.75 | 135.25 | M, CI run |
+| model: INL over 17 injection levels | <= 2 LSB | 0.43 | 0.49 | 0.46 | M, CI run |
+| model: field resolution in 100 Hz (an estimate from .noise) | recorded | 3.91 | 3.78 | 4.00 | M, CI run |
 | model: ADC DNL with the kit's MIM mismatch | recorded | 0.084 | | | M, 8 samples at tt, CI run |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model at nominal values in Icarus, CI run |
-| setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.386, 0.141, 0 | | | stock OpenROAD flow, slow and fast Liberty, `signoff sim signoff/readout.toml flow` with the kit's clock gate |
+| setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.386, 0.141, 0 | | | stock OpenROAD flow, slow and fast Liberty, CI run |
 
-The model's gain is within 0.56 % (tt), 0.55 % (ss_cold) and 0.75 % (ff_hot) of the transistors' injection
-gain in the rows above. The gm-tracking trim holds a 5 mV offset in series with one input to 149 uV
-or less over -40 to 85 C, against 400 uV. The tester's trim through the channel, on the model at
+The model's gain is within 0 % (tt), 1.09 % (ss_cold) and 0.73 % (ff_hot) of the transistors' injection
+gain in the rows above. The gm-tracking trim held a 5 mV offset in series with one input to 149 uV
+or less over -40 to 85 C (CI run of 259ba51), against 400 uV. The tester's trim through the channel, on the model at
 typical with its noise on, lands planted offsets of 1.234, -2.345, -3.1 and 0.77 mV within 60 uV
 (`tests/trim_channel_test.tcl`, run by `make test`). On the transistors (`make trim-channel-ngspice`:
 `signoff sim trim/channel.toml trim_channel --corner tt --schematic`, from the schematics at typical,
@@ -81,7 +78,8 @@ codes 53, 54 and 55 (schematics, tt; see the design notes). That case is open in
 
 The four planted faults were caught in the CI run: wide_reset_switch (dcpath_corner), lost_slot
 (logic_bench), short_msb (model_inl) and the layout fault of signoff/sense_amp.toml. That run took
-about 103 minutes on 8 cores (readout on 7, then sense_amp), against the 30-minute target: the 39
+7624 s (127 minutes) on 8 cores (readout on 7, then sense_amp), beside two hand-run readings on
+the eighth core, against the 30-minute target: the 39
 trim runs on the extracted trim DAC take 10 to 15 minutes each, and field and inject over 30.
 
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`, the failures met
