@@ -573,6 +573,6 @@ the comparator's offset read as 29 mV"). Even settled and at 5 ns, codes 53, 54 
 and 0, where the trim sweep moves the offset 0.13 mV (about 2.7 LSB) a code, so the channel's
 conversion is not monotone near zero. That third cause is not traced. A reader that discards two
 conversions, takes the mean of the next three and steps at 5 ns would remove the first two only.
-It is not built: a reading would take about 85 minutes from the schematics beside eight other
-runs on eight cores, against 25 minutes now, so the whole program (27 readings in 5 rounds) would
+It is not built: a reading would take about 85 minutes from the schematics beside eight
+other runs on eight cores, against 25 minutes now, so the whole program (27 readings in 5 rounds) would
 take about seven hours.

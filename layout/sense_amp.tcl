@@ -446,8 +446,9 @@ proc separate {nets} {
     return $nets
 }
 
-# Return the offsets of a row's tracks from the first. The first-stage outputs get narrow tracks with twice
-# the pitch, since their wiring to the rails costs phase margin in the reset loop.
+# Return the offsets of a row's tracks from the first. The quiet nets get narrow tracks with twice
+# the pitch: the first-stage outputs, whose wiring costs phase margin in the reset loop, and SENS,
+# whose coupling to its neighbours adds to Cf.
 proc track_offsets {nets} {
     set offsets {}
     set offset 0.0
