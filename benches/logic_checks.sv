@@ -43,7 +43,7 @@ module logic_checks #(
 
     // Per-half records, judged at the next DEMOD edge
     int  s1_count, s2_count, first_s1, last_s1_gap_bad, overlap;
-    int  dump_count, dump_late, sample_count, sample_early, chop_wrong;
+    int  dump_count, dump_late, sample_count, sample_early, chop_wrong, order_wrong;
     int  cmp_pulses_after_sample, valid_count;
     int  last_s1;
     logic was_sampling;
@@ -53,7 +53,7 @@ module logic_checks #(
     task automatic clear_half();
         s1_count = 0; s2_count = 0; first_s1 = -1; last_s1 = -100; last_s1_gap_bad = 0;
         overlap = 0; dump_count = 0; dump_late = 0; sample_count = 0; sample_early = 0;
-        chop_wrong = 0; cmp_pulses_after_sample = 0; valid_count = 0; was_sampling = 1'b0;
+        chop_wrong = 0; order_wrong = 0; cmp_pulses_after_sample = 0; valid_count = 0; was_sampling = 1'b0;
     endtask
 
     // Judge a finished half
@@ -67,9 +67,10 @@ module logic_checks #(
         if (last_s1_gap_bad) fail("slots not 4 CLK apart, or s2 not 2 CLK after s1");
         if (overlap) fail("s1 and s2 high together");
         if (chop_wrong) fail("chop does not follow the half's sign");
+        if (order_wrong) fail("dump or chop moves on the CLK edge at which the ADC's sample ends");
         if (half_positive) begin
             if (dump_count != DUMP_CLK) fail($sformatf("dump high %0d CLK in the positive half, expected %0d", dump_count, DUMP_CLK));
-            if (dump_late) fail("dump high after the positive half's start");
+            if (dump_late) fail($sformatf("dump high outside CLK 1 to %0d of the positive half", DUMP_CLK));
             if (sample_count != 0) fail("ADC samples in the positive half");
             if (cmp_pulses_after_sample != SAR_BITS)
                 fail($sformatf("%0d comparator clocks after the sample, expected %0d", cmp_pulses_after_sample, SAR_BITS));
@@ -101,10 +102,14 @@ module logic_checks #(
                 if (since_edge - last_s1 != 2) last_s1_gap_bad = 1;
             end
             if (s1 && s2) overlap = 1;
-            if (chop !== half_positive) chop_wrong = 1;
+            // CHOP and DUMP keep the last half's levels for one CLK after the edge, while the
+            // sample that ended there opens, and then settle within the guard
+            if (count == 0) begin
+                if (chop === half_positive || dump) order_wrong = 1;
+            end else if (chop !== half_positive) chop_wrong = 1;
             if (dump) begin
                 dump_count++;
-                if (count >= DUMP_CLK) dump_late = 1;
+                if (count < 1 || count > DUMP_CLK || count >= GUARD) dump_late = 1;
             end
             if (adc_sample) begin
                 sample_count++;

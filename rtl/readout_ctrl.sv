@@ -110,6 +110,9 @@ module readout_ctrl (
     wire       sampling   = running_next && !positive_next && count_next >= SLOTS_END;
     wire       converting = running && starting;
 
+    // Move CHOP and DUMP one CLK after the edge at which the sample ends, from the registered
+    // count, so that the ADC's top plates float before the integrator's output moves. On the same
+    // edge only gate delays would order them.
     always_ff @(posedge clk or negedge rst_sync) begin
         if (!rst_sync) begin
             s1         <= 1'b0;
@@ -122,8 +125,8 @@ module readout_ctrl (
         end else begin
             s1         <= running_next && in_slots && slot_tick[1:0] == 2'd0;
             s2         <= running_next && in_slots && slot_tick[1:0] == 2'd2;
-            chop       <= positive_next;
-            dump       <= !running_next || (positive_next && count_next < DUMP_CLK);
+            chop       <= positive;
+            dump       <= !running || (positive && count < DUMP_CLK);
             adc_sample <= sampling;
             enp        <= !sel_sync[1];
             enn        <= !sel_sync[0];
