@@ -1,5 +1,4 @@
 dcpath: DC path corner
-.param vdd=1.8
 .param code=64
 .param reset_on=0
 

@@ -1,5 +1,4 @@
 demodulator offset with both inputs at VCM
-.param vdd=1.8
 .param tclk=520.8333n
 .param trst={4 * tclk}
 .param tdemod={trst + 10.5 * tclk}

@@ -1,5 +1,4 @@
 demod integrator loops
-.param vdd=1.8
 
 .include spice/demod.spice
 

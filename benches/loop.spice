@@ -1,5 +1,4 @@
 loop: sense loop gain
-.param vdd=1.8
 .param code=64
 .param reset_on=0
 .include benches/shutter.spice

@@ -1,5 +1,4 @@
 noise: sense amplifier noise
-.param vdd=1.8
 .param code=64
 .param reset_on=0
 

@@ -1,5 +1,4 @@
 startup: sense amplifier start-up
-.param vdd=1.8
 .param ramp=10u
 .param hold=100u
 .param trel={ramp + hold}

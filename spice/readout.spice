@@ -62,8 +62,8 @@ aout [d_rst d_s1 d_s2 d_chop d_dump d_enp d_enn
 + sample_l cmpclk_l dp8_l dp7_l dp6_l dp5_l dp4_l dp3_l dp2_l dp1_l dp0_l
 + dn8_l dn7_l dn6_l dn5_l dn4_l dn3_l dn2_l dn1_l dn0_l
 + o9_l o8_l o7_l o6_l o5_l o4_l o3_l o2_l o1_l o0_l valid_l] to_level
-.model to_logic adc_bridge in_low=0.9 in_high=0.9
-.model to_level dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+.model to_level dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/readout_ctrl.vvp"]
 
 * Switch drivers of the sense amplifiers and the demodulator

@@ -45,7 +45,8 @@ proc bench_parts {bench} {
 # Any error, warning or failed measure in the log voids the run, as does a failed operating point.
 proc measure {bench cases {overrides {}}} {
     lassign [bench_parts $bench] params control
-    set deck [list "measure test: $bench on [join $cases {, }]" {*}$params]
+    # Give the supply that signoff's header gives a real run
+    set deck [list "measure test: $bench on [join $cases {, }]" ".param vdd=1.8" {*}$params]
     foreach case $cases {
         set path [file join $::here cases $case]
         if {![file exists $path]} {
@@ -319,6 +320,9 @@ expect "deeper backward step late" { figure $run step_min_mv } -0.15 1e-4
 
 puts "trimsweep: missing unit drain nets"
 expect_error "sweep without the trim DAC's nets fails" { figure [measure trimsweep {trim_codes.spice}] unit_vsd_mv }
+
+puts "trimsweep: trim bit stuck low"
+expect_error "sweep whose codes miss the amplifier fails" { figure [measure trimsweep $trim {stuck_bit 6}] step_min_mv }
 
 check_loops "two poles, normal above reset" {gain 1000 poles {100 3e5}} {gain 300 poles {100 1e5}}
 check_loops "third pole, negative margin" {gain 1000 poles {100 1e4 1e4}} {gain 100 poles {100 3e5}}
