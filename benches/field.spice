@@ -1,5 +1,4 @@
 * field conversion
-.param vdd=1.8
 .param vcm=0.3 vref=0.6
 .param field=6400 gap=2u
 .param vf={field * gap}
@@ -15,8 +14,10 @@
 .include benches/channel.spice
 
 .control
-save v(valid) v(code) i(vdd) v(xdut.outp) v(xdut.outn) v(xdut.heldp) v(xdut.heldn) v(demod)
-tran 20n 168u 0 50n
+save v(valid) v(code) i(vdd) v(xdut.outp) v(xdut.outn) v(demod)
+* The largest step is 200 ns, since the comparator steps hold it fine over every decision.
+* At tt this read the same codes as 50 ns.
+tran 20n 168u 0 200n
 
 * Read the two codes at the VALID pulses
 meas tran code_pos find v(code) when v(valid)=0.9 rise=1

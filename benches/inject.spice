@@ -1,5 +1,4 @@
 * injected gain
-.param vdd=1.8
 .param vcm=0.3 vref=0.6
 .param field=0 gap=2u
 .param vf={field * gap}

@@ -396,20 +396,35 @@ echo \"MODEL held_neg \$&held_neg\"
 # Comparator: the differential input where its decisions turn, on a slow ramp
 # The ramp moves 0.125 mV a clock across +-12 mV; each decision is read at the end of its clock's
 # high half, the input offset is where the count of low decisions puts the turn, and decisions
-# that disagree with the ramp must lie near the turn.
+# that disagree with the ramp must lie near the turn. The ramp runs at each common mode that the
+# SAR's decisions see: the top plates sample at 0.6 V and rise toward 0.9 V as bottom plates are
+# raised. The model takes the offset at 0.9 V, where the last and finest decisions are made.
 proc model::comparator_run {} {
     variable vdd
     variable tclk
     variable dir
     set span 12e-3
     set cycles 192
+    set commons {0.6 0.75 0.9}
     set stop [expr {$cycles * $tclk}]
-    set data [file join $dir comparator.txt]
+
+    # Place breakpoints 0.25 ns apart over 30 ns of each evaluation
+    # With steps of 1 ns ngspice makes wrong decisions on inputs of a few mV, because the latch
+    # regenerates in well under a nanosecond. The corners stay off the clock's own breakpoints.
+    set corners [list 0 0]
+    for {set k 0} {$k <= 125} {incr k} {
+        lappend corners [format %.9g [expr {$tclk / 2 - 1.125e-9 + $k * 0.25e-9}]] 0
+    }
+    lappend corners [format %.9g $tclk] 0
+
     set text [deck_head "model: comparator offset"]
     append text "
+.param common=0.6
+vsteps steps 0 pwl([join $corners]) r=0
+rsteps steps 0 1meg
 vdd vdd 0 {vdd}
-vinp inp 0 pwl(0 [expr {0.6 - $span / 2}] $stop [expr {0.6 + $span / 2}])
-vinn inn 0 pwl(0 [expr {0.6 + $span / 2}] $stop [expr {0.6 - $span / 2}])
+vinp inp 0 pwl(0 {common - [expr {$span / 2}]} $stop {common + [expr {$span / 2}]})
+vinn inn 0 pwl(0 {common + [expr {$span / 2}]} $stop {common - [expr {$span / 2}]})
 vclk clk_src 0 pulse(0 $vdd [expr {$tclk / 2}] 1n 1n [expr {$tclk / 2 - 1e-9}] $tclk)
 rclk clk_src clk 100
 xcmp vdd 0 inp inn clk outp outn comparator
@@ -417,12 +432,42 @@ coutp outp 0 5f
 coutn outn 0 5f
 .control
 save v(outp)
+"
+    foreach common $commons {
+        append text "alterparam common=$common
+reset
 tran 0.1n [format %.6g $stop] 0 1n
-wrdata $data v(outp)
-echo \"MODEL done 1\"
+wrdata [file join $dir comparator_$common.txt] v(outp)
+destroy all
+"
+    }
+    append text "echo \"MODEL done 1\"
 .endc
 .end"
     simulate comparator $text
+
+    set offsets {}
+    set zone 0.0
+    foreach common $commons {
+        lassign [comparator_turn [file join $dir comparator_$common.txt] $common $span $cycles] offset width
+        puts "comparator_offset_mv_[string map {. p} $common] = [format %.3f [expr {$offset * 1e3}]]"
+        lappend offsets $offset
+        set zone [expr {max($zone, $width)}]
+    }
+    puts "comparator_zone_mv = [format %.3f [expr {$zone * 1e3}]]"
+    set worst 0.0
+    foreach offset $offsets {
+        set worst [expr {max($worst, abs($offset))}]
+    }
+    puts "cmp_offset_mv_worst = [format %.3f [expr {$worst * 1e3}]]"
+    puts "cmp_offset_mv_spread = [format %.3f [expr {([tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]) * 1e3}]]"
+    return [lindex $offsets end]
+}
+
+# Read one ramp's decisions and return the input offset and the width of the zone of disagreement
+proc model::comparator_turn {data common span cycles} {
+    variable vdd
+    variable tclk
     if {![file exists $data]} {
         error "comparator: ngspice wrote no $data"
     }
@@ -442,11 +487,11 @@ echo \"MODEL done 1\"
         }
     }
     if {[llength $decisions] != $cycles} {
-        error "comparator: read [llength $decisions] decisions of $cycles"
+        error "comparator: read [llength $decisions] decisions of $cycles at $common V"
     }
     set low [llength [lsearch -all $decisions 0]]
     if {$low == 0 || $low == $cycles} {
-        error "comparator: every decision is [lindex $decisions 0] across +-[expr {$span / 2 * 1e3}] mV"
+        error "comparator: every decision is [lindex $decisions 0] across +-[expr {$span / 2 * 1e3}] mV at $common V"
     }
     # Decisions near the turn may disagree with the ramp (the latch's memory of the last decision);
     # those further than 8 clocks (1 mV) from it mean a comparator that does not follow its input
@@ -462,12 +507,11 @@ echo \"MODEL done 1\"
         }
     }
     if {$far > 0} {
-        error "comparator: $far of $cycles decisions disagree with the ramp more than 1 mV from its turn"
+        error "comparator: $far of $cycles decisions disagree with the ramp more than 1 mV from its turn at $common V"
     }
-    puts "comparator_zone_mv = [format %.3f [expr {2.0 * $span * $zone / $cycles * 1e3}]]"
     # Cycle k decides at its clock rise, (k + 1/2) T, where the input is -span + 2 span (k + 1/2) / cycles
     set turn [expr {-$span + 2.0 * $span * $low / $cycles}]
-    return [expr {-$turn}]
+    return [list [expr {-$turn}] [expr {2.0 * $span * $zone / $cycles}]]
 }
 
 # DAC: each bit's capacitance and each top plate's total, as the run's kit draws them

@@ -66,6 +66,8 @@ set rows {
     model_inl       "field transfer INL from the model" "<= 2"
     model_resolution "field resolution in 100 Hz from the model" ""
     model_dnl       "ADC DNL from the model, capacitor mismatch" ""
+    adc_wrong_decisions "ADC conversions off their code near zero and after +-200 LSB, mismatch" "0"
+    adc_nonmonotone "ADC steps down in a quarter-LSB sweep, mismatch" "0"
 }
 
 # signoff names a bench whose drawn leaves are simulated from their layouts "configured" or "layout"
