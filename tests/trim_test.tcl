@@ -18,6 +18,49 @@ expect "falling trim leaves -60 uV" { lindex [trim::search falling] 1 } -6e-5 1e
 expect "offset beyond reach stops at code 0" { lindex [trim::search beyond] 0 } 0
 expect_error "a failed reading stops the search" { trim::search broken }
 
+puts "lockstep search on known trims"
+set counted 0
+proc all {trims codes} {
+    incr ::counted
+    set values {}
+    foreach trim $trims code $codes {
+        lappend values [$trim $code]
+    }
+    return $values
+}
+proc codes_of {found} { lmap pair $found { lindex $pair 0 } }
+proc values_of {found} { lmap pair $found { lindex $pair 1 } }
+expect "three trims find codes 82, 96 and 0" {
+    codes_of [trim::search_lockstep {all {rising falling beyond}} 3]
+} {82 96 0}
+proc apart {values expected} {
+    set largest 0.0
+    foreach value $values want $expected {
+        set largest [expr {max($largest, abs($value - $want))}]
+    }
+    return $largest
+}
+expect "three trims leave -5 uV, -60 uV and 680 uV" {
+    apart [values_of [trim::search_lockstep {all {rising falling beyond}} 3]] {-5e-6 -6e-5 6.8e-4}
+} 0 1e-12
+expect "reversed order gives reversed codes" {
+    codes_of [trim::search_lockstep {all {beyond falling rising}} 3]
+} {0 96 82}
+expect "lockstep agrees with single searches" {
+    expr {[codes_of [trim::search_lockstep {all {falling rising}} 2]]
+        eq [list [lindex [trim::search falling] 0] [lindex [trim::search rising] 0]]}
+} 1
+set counted 0
+trim::search_lockstep {all {rising falling beyond}} 3
+expect "lockstep takes nine readings" { set counted } 9
+proc short {codes} { lrange [all {rising falling} $codes] 0 0 }
+proc garbled {codes} { list [rising [lindex $codes 0]] 1.2e-3x }
+proc blank {codes} { list [rising [lindex $codes 0]] {} }
+expect_error "a missing reading stops the lockstep search" { trim::search_lockstep short 2 }
+expect_error "a garbled reading stops the lockstep search" { trim::search_lockstep garbled 2 }
+expect_error "an empty reading stops the lockstep search" { trim::search_lockstep blank 2 }
+expect_error "a failed reading stops the lockstep search" { trim::search_lockstep {all {rising broken}} 2 }
+
 puts "worst of readings"
 expect "worst, small first" { trim::worst {1e-6 -3e-6} } 3e-6 1e-12
 expect "worst, large first" { trim::worst {-3e-6 1e-6} } 3e-6 1e-12
@@ -38,8 +81,8 @@ expect "transient op counts as a fault" { expr {[llength [lindex [trim::parse [r
 expect "garbled reading is a fault" { llength [lindex [trim::parse {"TRIMREAD 1.2e-3x"} TRIMREAD] 1] } 1
 
 puts "driver against a stand-in simulator"
-proc with_fake {scenario script} {
-    set trim::ngspice [open "|tclsh [file join $::here cases fake_ngspice.tcl] $scenario" r+]
+proc with_fake {scenario script {fake fake_ngspice.tcl}} {
+    set trim::ngspice [open "|tclsh [file join $::here cases $fake] $scenario" r+]
     fconfigure $trim::ngspice -buffering line
     set trim::plot {}
     set trim::temperature 27
@@ -47,11 +90,40 @@ proc with_fake {scenario script} {
     catch {puts $trim::ngspice quit; close $trim::ngspice}
     return -code $code $result
 }
-expect "offset read through the pipe" { with_fake ok { trim::offset p } } 1.5e-4 1e-12
-expect_error "missing reading fails" { with_fake missing { trim::offset p } }
-expect_error "garbled reading fails" { with_fake garbled { trim::offset p } }
-expect_error "simulator error fails" { with_fake error { trim::offset p } }
-expect_error "wrong temperature fails" { with_fake wrongtemp { trim::offset p } }
-expect_error "stale result fails" { with_fake stale { trim::offset p; trim::offset p } }
+expect "offset read through the pipe" { with_fake ok { trim::offsets p } } 1.5e-4 1e-12
+expect_error "missing reading fails" { with_fake missing { trim::offsets p } }
+expect_error "garbled reading fails" { with_fake garbled { trim::offsets p } }
+expect_error "simulator error fails" { with_fake error { trim::offsets p } }
+expect_error "wrong temperature fails" { with_fake wrongtemp { trim::offsets p } }
+expect_error "stale result fails" { with_fake stale { trim::offsets p; trim::offsets p } }
+
+puts "lockstep driver against a stand-in simulator"
+proc lockstep {} { trim::search_lockstep {trim::offsets_at {p n l}} 3 }
+expect "lockstep search through the pipe" {
+    with_fake ok { codes_of [lockstep] } fake_ngspice_trim.tcl
+} {82 96 27}
+expect "offsets read in the order asked" {
+    with_fake ok { trim::offsets_at {l p} {27 82} } fake_ngspice_trim.tcl
+} {-1e-05 -5e-06}
+expect "offsets at -40 C keep the codes" {
+    with_fake ok {
+        trim::offsets_at {p n l} {82 96 27}
+        trim::offsets_at_temperature {p n l} -40
+    } fake_ngspice_trim.tcl
+} {-7.2e-05 -0.000127 -7.7e-05}
+expect "offsets at 85 C keep the codes" {
+    with_fake ok {
+        trim::offsets_at {p n l} {82 96 27}
+        lindex [trim::offsets_at_temperature {p n l} 85] 0
+    } fake_ngspice_trim.tcl
+} 5.3e-05 1e-12
+expect_error "a reading left at 27 C fails" {
+    with_fake stucktemp {
+        trim::offsets_at {p n l} {82 96 27}
+        trim::offsets_at_temperature {p n l} -40
+    } fake_ngspice_trim.tcl
+}
+expect_error "one reading short fails" { with_fake missing { lockstep } fake_ngspice_trim.tcl }
+expect_error "a garbled third reading fails" { with_fake garbled { lockstep } fake_ngspice_trim.tcl }
 
 finish

@@ -77,3 +77,82 @@ proc trim::parse {lines tag} {
     }
     return [list $values $faults]
 }
+
+# Run several bisections side by side: each reading sets every code and returns every offset.
+# A trim that has settled holds its chosen code while the others go on.
+proc trim::search_lockstep {reader count} {
+    variable code_min
+    variable code_max
+    set lows [lrepeat $count $code_min]
+    set highs [lrepeat $count $code_max]
+    set at_lows [read_step $reader $lows $count]
+    set at_highs [read_step $reader $highs $count]
+
+    # Settle the trims whose range does not cross zero
+    set results [lrepeat $count {}]
+    for {set k 0} {$k < $count} {incr k} {
+        set at_low [lindex $at_lows $k]
+        set at_high [lindex $at_highs $k]
+        if {($at_low < 0) == ($at_high < 0)} {
+            lset results $k [nearer $code_min $at_low $code_max $at_high]
+        }
+    }
+
+    while {1} {
+        # Choose each trim's next code, or settle it
+        set codes {}
+        set open {}
+        for {set k 0} {$k < $count} {incr k} {
+            set low [lindex $lows $k]
+            set high [lindex $highs $k]
+            if {[lindex $results $k] eq "" && $high - $low <= 1} {
+                lset results $k [nearer $low [lindex $at_lows $k] $high [lindex $at_highs $k]]
+            }
+            if {[lindex $results $k] ne ""} {
+                lappend codes [lindex $results $k 0]
+            } else {
+                lappend codes [expr {($low + $high) / 2}]
+                lappend open $k
+            }
+        }
+        if {[llength $open] == 0} {
+            return $results
+        }
+
+        # Narrow every open range on the sign of its reading
+        set readings [read_step $reader $codes $count]
+        foreach k $open {
+            set middle [lindex $codes $k]
+            set at_middle [lindex $readings $k]
+            if {($at_middle < 0) == ([lindex $at_lows $k] < 0)} {
+                lset lows $k $middle
+                lset at_lows $k $at_middle
+            } else {
+                lset highs $k $middle
+                lset at_highs $k $at_middle
+            }
+        }
+    }
+}
+
+# Pick the end of a range whose reading is nearer zero, the lower one on a tie
+proc trim::nearer {low at_low high at_high} {
+    if {abs($at_low) <= abs($at_high)} {
+        return [list $low $at_low]
+    }
+    return [list $high $at_high]
+}
+
+# Read every trim at the given codes and check the answer's shape
+proc trim::read_step {reader codes count} {
+    set readings [{*}$reader $codes]
+    if {[llength $readings] != $count} {
+        error "expected $count readings, got [llength $readings]: '$readings'"
+    }
+    foreach value $readings {
+        if {![string is double -strict $value]} {
+            error "reading is not a number: '$value'"
+        }
+    }
+    return $readings
+}

@@ -91,20 +91,25 @@ proc trim::exchange {commands} {
     return $lines
 }
 
-# Solve the operating point and read an amplifier's offset in volts.
+# Solve the operating point and read the amplifiers' offsets in volts, in the order given.
 # The amplifiers are held in reset, each a follower driving its own plate, so the plate sits at
 # VCM plus the amplifier's input offset, which is what the field sees. Out of reset the plate's
 # only DC path is the pseudo-resistor: below 0 C it passes so little current that the operating
 # point is set by junction leakage and gmin, and at ss_cold no method of ngspice's solves it.
-proc trim::offset {name} {
+proc trim::offsets {names} {
     variable plot
-    set lines [exchange [list op "echo TRIMPLOT \$curplot" \
-        "let offset = v(sens$name) - v(vcm)" "echo TRIMREAD \$&offset"]]
-    lassign [parse $lines TRIMPLOT] plots faults
+    set commands [list op "echo TRIMPLOT \$curplot"]
+    set echo "echo TRIMREAD"
+    foreach name $names {
+        lappend commands "let offset_$name = v(sens$name) - v(vcm)"
+        append echo " \$&offset_$name"
+    }
+    lappend commands $echo
+    set lines [exchange $commands]
     set plot_lines [lsearch -all -inline $lines "TRIMPLOT *"]
     set current [lindex [split [lindex $plot_lines end]] 1]
     if {$current eq "" || $current eq $plot} {
-        error "operating point of amplifier $name gave no new result"
+        error "operating point of amplifiers $names gave no new result"
     }
     set plot $current
 
@@ -117,35 +122,53 @@ proc trim::offset {name} {
         }
     }
     if {$solved eq "" || abs($solved - $temperature) > 0.01} {
-        error "operating point of amplifier $name solved at '$solved' C, not $temperature C"
+        error "operating point of amplifiers $names solved at '$solved' C, not $temperature C"
+    }
+
+    # Note a fallback from Newton's method, the slow part of a reading
+    if {[lsearch -regexp $lines {Starting (dynamic gmin|true gmin|source) stepping}] >= 0} {
+        puts "  operating point at $temperature C fell back to gmin or source stepping"
     }
 
     lassign [parse $lines TRIMREAD] values faults
     if {[llength $faults] > 0} {
         error "ngspice reported: [join $faults {; }]"
     }
-    if {[llength $values] != 1} {
-        error "expected one offset reading for amplifier $name, got [llength $values]"
+    if {[llength $values] != [llength $names]} {
+        error "expected [llength $names] offset readings for amplifiers $names, got [llength $values]"
     }
-    return [lindex $values 0]
+    return $values
 }
 
-# Set one amplifier's code and read its offset at 27 C
-proc trim::offset_at {name code} {
-    exchange [code_commands $name $code]
-    puts "  amplifier $name code $code"
-    set value [offset $name]
-    puts "  amplifier $name code $code offset [format %.1f [expr {$value * 1e6}]] uV"
-    return $value
+# Set every amplifier's code and read all offsets at 27 C
+proc trim::offsets_at {names codes} {
+    set commands {}
+    foreach name $names code $codes {
+        lappend commands {*}[code_commands $name $code]
+    }
+    exchange $commands
+    puts "  codes [join $codes { }]"
+    set values [offsets $names]
+    set shown {}
+    foreach name $names code $codes value $values {
+        lappend shown "$name $code [format %.1f [expr {$value * 1e6}]] uV"
+    }
+    puts "  offsets [join $shown {, }]"
+    return $values
 }
 
-# Read an amplifier's offset at another temperature, code kept
-proc trim::offset_at_temperature {name temperature} {
+# Read the offsets at another temperature, codes kept.
+# One fresh operating point serves all three amplifiers. At -40 C it falls back to gmin stepping
+# (about 1200 iterations, 25 s at tt), which is still faster than walking the temperature down by
+# a DC sweep, whose steps fail Newton's method and then fall back to gmin stepping all the same.
+proc trim::offsets_at_temperature {names temperature} {
     set trim::temperature $temperature
     exchange [list "option temp=$temperature"]
-    set value [offset $name]
-    puts "  amplifier $name at $temperature C offset [format %.1f [expr {$value * 1e6}]] uV"
-    return $value
+    set values [offsets $names]
+    foreach name $names value $values {
+        puts "  amplifier $name at $temperature C offset [format %.1f [expr {$value * 1e6}]] uV"
+    }
+    return $values
 }
 
 proc trim::main {} {
@@ -169,30 +192,32 @@ proc trim::main {} {
     # solution at the plate, and at 1e-6 this deck no longer converges
     exchange [list "set num_threads=1" "option temp=27" "option reltol=1e-4"]
 
-    # Search each amplifier at 27 C
+    # Search the three amplifiers at 27 C in lockstep
+    set names {p n l}
+    puts "searching amplifiers [join $names {, }] in lockstep"
+    set found [search_lockstep [list trim::offsets_at $names] [llength $names]]
     set codes {}
-    set at_27 {}
-    foreach name {p n l} {
-        puts "searching amplifier $name"
-        lassign [search [list trim::offset_at $name]] code value
-        exchange [code_commands $name $code]
-        dict set codes $name $code
-        puts "amplifier $name trimmed to code $code"
+    foreach name $names pair $found {
+        dict set codes $name [lindex $pair 0]
+        puts "amplifier $name trimmed to code [lindex $pair 0]"
     }
-    foreach name {p n l} {
-        set value [offset $name]
+    set commands {}
+    foreach name $names {
+        lappend commands {*}[code_commands $name [dict get $codes $name]]
+    }
+    exchange $commands
+    set at_27 [offsets $names]
+    foreach name $names value $at_27 {
         puts "  amplifier $name at 27 C offset [format %.1f [expr {$value * 1e6}]] uV"
-        lappend at_27 $value
     }
 
     # Read the offsets over temperature with the codes kept
     set over_temperature {}
     set large {}
     foreach temperature {-40 85} {
-        foreach name {p n} {
-            lappend over_temperature [offset_at_temperature $name $temperature]
-        }
-        lappend large [offset_at_temperature l $temperature]
+        set values [offsets_at_temperature $names $temperature]
+        lappend over_temperature {*}[lrange $values 0 1]
+        lappend large [lindex $values 2]
     }
     puts $ngspice quit
     flush $ngspice
