@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/readout.toml
 CONFIGS  := signoff/readout.toml signoff/sense_amp.toml
 
-.PHONY: all build netlists rtl layout test sim flow logic check signoff pending crossings picture datasheet trim-channel trim-channel-ngspice clean
+.PHONY: all build netlists rtl layout test sim flow logic check signoff pending minutes crossings picture datasheet trim-channel trim-channel-ngspice clean
 
 all: build
 
@@ -81,15 +81,22 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Print the pending list whatever the verdict, then pass the verdict on
-# The configurations run one after the other, and the channel's on 7 cores: an ngspice run of the
-# extracted sense amplifiers with the kit's mismatch models holds 2 to 3 GB, and 17 of them at once
-# ended in out-of-memory kills on this machine's 24 GB
+# Print the pending list and each bench's minutes whatever the verdict, then pass the verdict on
+# The core's configuration runs beside the channel's, on one of the 8 cores and with its output
+# kept for the end: an ngspice run of the extracted sense amplifiers with the kit's mismatch models
+# holds 2 to 3 GB, and 17 of them at once ended in out-of-memory kills on this machine's 24 GB
 check: build test
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run -j 7 $$config || status=1; \
-	done; \
+	@mkdir -p build; status=0; \
+	signoff run -j 1 signoff/sense_amp.toml > build/sense_amp_signoff.log 2>&1 & core=$$!; \
+	signoff run -j 7 signoff/readout.toml || status=1; \
+	wait $$core || status=1; \
+	echo; cat build/sense_amp_signoff.log; \
+	echo; $(MAKE) --no-print-directory minutes || status=1; \
 	echo; $(MAKE) --no-print-directory pending; exit $$status
+
+# Minutes of every bench's runs in the last sign-off of each configuration
+minutes:
+	tclsh tools/minutes.tcl $(CONFIGS:signoff/%.toml=build/signoff/%)
 
 clean:
 	rm -rf build
