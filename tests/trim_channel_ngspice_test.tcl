@@ -124,7 +124,7 @@ expect "the electrode at VCM + 2.345 mV plants -2.345 mV on N" {
 expect "the channel bench is inlined, with no include left but the header and netlist" {
     llength [regexp -all -inline -line {^\s*\.include\s} $text]
 } 2
-expect "the second conversion is the reading" { regexp -line {^meas tran reading find v\(code\) when v\(valid\)=0.9 rise=2$} $text } 1
+expect "the fourth conversion is the reading" { regexp -line {^meas tran reading find v\(code\) when v\(valid\)=0.9 rise=4$} $text } 1
 set text [channel::spice::deck {0 64 64 1 -40.000}]
 expect "an injected reading at -40 mV sets vinj_step" {
     regexp -line {^\.param vinj_step=(\S+) test=1$} $text -> step

@@ -6,7 +6,7 @@
 #
 # A reading is one whole-channel transient: benches/channel.spice with the reading's SEL, TEST,
 # injection level and trim codes on its pins, RST_N low for 20 CLK, the amplifiers released at a
-# DEMOD edge, the first conversion discarded and the second read. The transient has no noise, so
+# DEMOD edge, the first three conversions discarded and the fourth read. The transient has no noise, so
 # a reading is that single conversion: the program's 256-conversion mean and its second reading of
 # a code would come back equal, and are taken from the store of finished readings.
 #
@@ -35,6 +35,9 @@ namespace eval channel::spice {
     variable header {}
     variable netlist {}
     variable vdd 1.8
+    # Read the fourth VALID, and stop 21 CLK after the DEMOD rise that starts its conversion
+    variable reading_valid 4
+    variable stop_tclk [expr {20 + 25.5 + 4 * 128 + 21}]
 }
 
 # A reading's key: SEL, the two trim codes, TEST and the injection level
@@ -132,6 +135,8 @@ proc channel::spice::deck {key} {
     variable netlist
     variable planted
     variable vdd
+    variable reading_valid
+    variable stop_tclk
     lassign $key sel trimp trimn test vinj_mv
     set amp [dict get {0 {} 1 p 2 n 3 {}} $sel]
     set vos [expr {$amp eq {} ? 0.0 : [dict get $planted $amp]}]
@@ -154,9 +159,8 @@ proc channel::spice::deck {key} {
             append text "vpin_t$side$k t$side$k 0 [expr {($code >> $k & 1) * $vdd}]\n"
         }
     }
-    append text ".control\nsave v(valid) v(code)\ntran 20n 168u 0 50n\n"
-    append text "meas tran discarded find v(code) when v(valid)=0.9 rise=1\n"
-    append text "meas tran reading find v(code) when v(valid)=0.9 rise=2\n"
+    append text ".control\nsave v(valid) v(code)\ntran 20n [format %.1fu [expr {$stop_tclk * 520.8333e-3}]] 0 50n\n"
+    append text "meas tran reading find v(code) when v(valid)=0.9 rise=$reading_valid\n"
     append text "echo \"READING \$&reading\"\n.endc\n.end\n"
     return $text
 }
