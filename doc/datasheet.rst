@@ -156,12 +156,14 @@ that the codes it finds leave both amplifiers within 150 uV (the model, from the
 ``make trim-channel-ngspice`` runs the same program on the transistors at typical, from the
 schematics, with each reading a single conversion of a whole-channel transient (the transient has
 no noise) and the planted offsets applied as the field electrode's voltage during each amplifier's
-readings. In the run of revision 5583de1 it landed 1.234 mV on P on code 55 and -2.345 mV on N on
-code 79. By the trim sweep of the amplifier in reset (``signoff sim signoff/readout.toml trimsweep
---corner tt --schematic --samples 0``, schematics), those codes leave 166 and -201 uV, one code
-from the DC program's 54 and 80 (32 and -68 uV): a single conversion after one discarded one still
-moves by up to 5 codes, so on the transistors the search needs the mean of several conversions
-too. This is open (signoff/pending).
+readings. Each reading is the fourth conversion after RST_N rises, with every comparator decision
+resolved by fine time steps, and takes about 75 minutes, so a whole run takes about six hours on
+seven cores. This version has not been run yet. The last run (revision 5583de1, second conversion
+after RST_N, decisions not resolved) landed 1.234 mV on P on code 55 and -2.345 mV on N on code 79,
+which by the trim sweep of the amplifier in reset leave 166 and -201 uV, one code from the DC
+program's 54 and 80 (32 and -68 uV). The amplifiers' outputs settle over about three conversions
+after the release, and the unresolved comparator moved single conversions near zero by up to
+3 codes. This is open (signoff/pending).
 
 Main curves
 -----------

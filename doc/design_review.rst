@@ -5,7 +5,8 @@ The plan was reviewed before design work, and the faults below were fixed in it.
 failing case, its severity, the fix, and the bench or run that covers it. Rows R11 to R13 come from a
 second reading of the plan and are checked against the circuits as built. Rows R14 to R25 come from
 a reading of the first transistor-level cut, netlist by netlist, and from a review of the revised
-plan, and are checked against the repaired circuits.
+plan, and are checked against the repaired circuits. Rows R26 to R31 come from a review of the
+closed channel, its benches and its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +195,46 @@ plan, and are checked against the repaired circuits.
      - costs margin
      - 25 uA a trim DAC, 585 uA for the channel.
      - field bench (idd)
+   * - R26
+     - A StrongARM decision regenerates in well under a nanosecond, far shorter than the
+       transient's largest step, so ngspice made wrong, repeatable decisions on inputs of a few
+       millivolts, and conversions near zero were wrong by 1 to 3 codes.
+     - blocks
+     - Every bench that converts includes fine steps over each comparator evaluation, generated
+       by tools/comparator_steps.tcl. The circuit is unchanged.
+     - adc bench at three corners with mismatch samples (wrong_decisions, nonmonotone_steps,
+       windows_missed); field and inject re-read; small fields at tt
+   * - R27
+     - The trim DAC's standing current flows in the first-stage sinks, so the loads no longer
+       match the second stage and the untrimmed channel carries a systematic offset.
+     - costs margin
+     - Take the standing current off the first-stage sinks, print TRIMB - TRIMA at every corner.
+     - not built, listed in signoff/pending
+   * - R28
+     - DUMP and CHOP moved on the same CLK edge at which the ADC's sample ended, so only gate
+       delays kept the held output still while the top plates opened.
+     - costs margin
+     - DUMP and CHOP move one CLK after SAMPLE falls, inside the guard.
+     - logic bench (order check), planted fault chop_with_sample
+   * - R29
+     - A field step from -FS to +FS lowers each amplifier's output by about 89 mV, to about 0.19 V
+       with the modulation, so the second stage has no margin at full scale.
+     - costs margin
+     - The field bench also steps from -FS to +FS and holds out_min_mv, and an overload case shows
+       the code clipping and recovering.
+     - not built, listed in signoff/pending
+   * - R30
+     - The start-up bench starts the sense amplifiers alone, so the demodulator's and the ADC's own
+       start-up from a supply ramp is not simulated.
+     - costs margin
+     - Start the whole channel from a supply ramp at every corner and settle to a fraction of an
+       LSB.
+     - not built, listed in signoff/pending
+   * - R31
+     - CI took 6710 to 7624 s on 8 cores against the 7200 s landing limit, most of it in the trim
+       command bench (401 core-minutes) and the two whole-channel transients.
+     - blocks
+     - The trim program searches the three amplifiers in lockstep, the trim sweep is one DC sweep,
+       the whole-channel rows start first, and signoff/sense_amp.toml runs beside the channel's
+       configuration. Nothing is eased.
+     - README table of runs, minutes and core-minutes from the CI run

@@ -98,12 +98,13 @@ that every failing item is listed in `signoff/pending`.
 | `make sim` | builds the netlists, the layout and the controller, then converts +6.4 and -6.4 kV/m on the whole channel at typical and prints both codes |
 | `make layout` | draws the sense amplifier's leaves (tia, trim_dac, inject) and the bias block in Magic into `build/layout` |
 | `make test` | builds everything and runs `tests/run.tcl`: the code decoder, the trim program and its channel mode (on a stand-in channel and on the model with planted offsets), and the figures of the bench decks, whose own control blocks are run on stand-in circuits from `tests/cases` with known answers |
-| `make check` | builds everything, runs the project's tests, runs `signoff run` on `signoff/readout.toml` and then on `signoff/sense_amp.toml` (7 cores each, for memory) and prints `signoff/pending` |
+| `make check` | builds everything, runs the project's tests, runs `signoff run` on `signoff/readout.toml` on 7 cores with `signoff/sense_amp.toml` beside it on one (for memory), then prints each bench's minutes and `signoff/pending` |
+| `make minutes` | prints each bench's runs, longest run and core-minutes from the last sign-off of both configurations (`tools/minutes.tcl`) |
 | `make crossings` | runs each block's shortest bench and the trim sweep at the crossings outside CI and writes `doc/crossings.rst` (about half an hour on 2 cores) |
 | `make picture` | renders the drawn core into `doc/sense_amp_layout.png` |
 | `make logic` | runs the controller and the model through the logic bench in Icarus and prints its failures and unknown outputs after reset |
 | `make trim-channel` | runs the tester's trim through the channel (SEL, zero at SEL = 11, gain from injection, RST_N after every code, 256 conversions a reading) on the real-number model at typical with its noise on, with 1.234 mV and -2.345 mV planted on the two amplifiers (about half a minute) |
-| `make trim-channel-ngspice` | runs the same trim program on the transistors in ngspice at typical from the schematics (`trim/channel.toml`), each reading a whole-channel transient of one discarded and one read conversion, the planted offsets applied as the field electrode's voltage during each amplifier's readings; up to seven readings at once in five rounds, about two hours |
+| `make trim-channel-ngspice` | runs the same trim program on the transistors in ngspice at typical from the schematics (`trim/channel.toml`), each reading a whole-channel transient of three discarded conversions and a fourth that is read, with resolved comparator decisions, the planted offsets applied as the field electrode's voltage during each amplifier's readings; up to seven readings at once in five rounds, about six hours |
 | `make datasheet` | writes the datasheet's table from the last sign-off run's values |
 | `make flow` | runs the controller through the kit's stock OpenROAD flow in `build/flow` (about 2 minutes on 2 cores) and prints its worst setup slack at the slow corner, its worst hold slack and its routing and antenna violations |
 
@@ -169,7 +170,13 @@ so that it settles. After RST_N rises, the amplifiers stay in reset until the ne
 that no differential charge is stored, and the first conversion covers the first whole period that
 starts at a rising DEMOD edge.
 
-Each amplifier's offset is nulled by its 7-bit trim code. `trim/trim.tcl` finds the codes from
-DC readings of each plate against VCM in ngspice, with the amplifiers in reset as followers of
-their own plates, at 27 C, and reads the offsets at -40 and 85 C with the codes kept. The tester's trim through the channel (SEL, injection, SEL = 11 for the zero code) is not
-built yet.
+Each amplifier's offset is nulled by its 7-bit trim code. On a tester, the trim is run through
+the channel: SEL picks one amplifier with the injection off, the code at SEL = 11 is the zero that
+is subtracted, the gain comes from an injected conversion, and RST_N is pulsed after every code or
+SEL change. Discard the first three conversions after RST_N rises, because the amplifiers' outputs
+settle over them, and take each offset reading as the mean of at least 256 conversions, because one
+conversion carries about 180 uV rms of noise. `trim/channel.tcl` is that program (`make
+trim-channel` runs it on the model, `make trim-channel-ngspice` on the transistors). For the sign-off
+rows, `trim/trim.tcl` finds the codes from DC readings of each plate against VCM in ngspice, with
+the amplifiers in reset as followers of their own plates, at 27 C, and reads the offsets at -40 and
+85 C with the codes kept.
