@@ -626,3 +626,36 @@ The model bench's comparator deck needed the same steps: at its 1 ns steps, 20 o
 0.75 V disagreed with the ramp by more than 1 mV. It now reads the offset at 0.6, 0.75 and 0.9 V
 of common mode, which spread by at most 0.125 mV (one step of its ramp) over eight samples at tt,
 and the model takes the value at 0.9 V.
+
+CI time
+-------
+
+The last CI before this work took 6710 to 7624 s on 8 cores. From its run folders the trim command
+bench took 401 core-minutes (39 runs of 6 to 18 minutes), inject 99 and field 97 (34 minutes a
+run), the trim sweep 56 and every other bench under 30 together. Profiles with ngspice's `rusage
+all` read 13,907 equations and 2.06 GB for the trim deck, about 9 s an operating point at 27 C
+(3.7 s of it reordering the matrix), gmin stepping at -40 C (1178 iterations), every one of the 129
+trim sweep operating points at ss_cold falling back to gmin stepping, and 11,535 equations and
+24,796 steps for the field deck. The changes, each checked against the committed program or deck
+(`signoff sim`, extracted leaves):
+
+- The trim program sets all three amplifiers' codes at each operating point and reads all three
+  offsets, so a run takes 12 operating points instead of 36. Codes and every offset at 27, -40 and
+  85 C were the same to 0.1 uV at tt (nominal and two samples), ss_cold and ff_hot, and a run took
+  2.6 to 3.6 minutes instead of 9.0 to 11.1.
+- Walking the temperature to -40 and 85 C by a DC sweep in 10 C steps was slower (79 s against
+  24 s for one fresh operating point at -40 C), since its steps fall back to gmin stepping as well.
+  It is not used.
+- The trim sweep is one DC sweep of a code source through bit decoders, each code solved from the
+  one before. Its 128 points were the same as before at every corner, and it took 39 s instead of
+  110 at tt and 30 instead of 90 at ff_hot. At ss_cold it still takes about 390 s, because every
+  code falls back to gmin stepping even from the code before and with itl2 = 200, so the starting
+  guess is not the cause there. A .nodeset for each corner cannot be told apart in a deck, since
+  the header sets only the supply and temperature.
+- xtrtol = 7 on the field deck stopped with a time reversal in d_cosim at the first SAR decision
+  (92.19 us): ngspice backed up behind time that Icarus had already simulated. It is not used.
+- A largest step of 200 ns instead of 50 ns outside the comparator windows gave the field bench the
+  same codes and figures at tt (248 and -255, dc_diff_mv within 0.1%) in 13% less time. The field
+  deck uses it. The inject deck and the channel trim keep 50 ns, since 200 ns was not confirmed there.
+- The whole-channel rows stand first in the lock, so field and inject start with the first trim
+  run, and signoff/sense_amp.toml runs beside the channel's configuration.
