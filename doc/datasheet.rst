@@ -86,10 +86,10 @@ The table is written by ``make datasheet`` from the values that the sign-off run
 netlist column says where each figure comes from: extracted means that the sense amplifier's drawn
 leaves (tia, trim_dac, inject) and the bias block are simulated from their extracted layouts
 (capacitance only); schematic means that some block of the bench, such as the demodulator or the
-ADC, is a schematic; model means the real-number model. The table below was written from the CI
-run of revision 259ba51, with the field and inject rows from ``signoff sim signoff/readout.toml
-field inject`` on the next revision, since that CI run stopped those benches at its 30-minute
-time-out.
+ADC, is a schematic; model means the real-number model. The table below was written from the
+clean-clone CI run of revision 0b1b51f, in which every conversion's comparator decisions were
+resolved by fine time steps and every deck ran at its corner's own supply (1.7 V at ss_cold, 1.9 V
+at ff_hot).
 
 .. include:: datasheet_table.rst
 

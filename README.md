@@ -26,61 +26,96 @@ input voltage over temperature and process.
 The channel's rows are judged by `signoff run signoff/readout.toml`, which simulates the tia, the
 trim DAC, inject and the bias block from their extracted layouts (capacitance only) and the
 demodulator and ADC from their schematics. The figures below come from the clean-clone CI run of
-revision cab2a9d (`bash .ci/run`, both configurations), except the rows that name another run. E marks every drawn leaf extracted, S schematics, M the real-number model (its parameters
-from block runs at the corner). Rows with mismatch give the worst of all their samples. Open items
-are listed in `signoff/pending`.
+revision 0b1b51f (`bash .ci/run`, both configurations), except the rows that name another run. In
+that run every conversion's comparator decisions were resolved by fine time steps, and every deck
+ran at its corner's own supply (1.7 V at ss_cold, 1.9 V at ff_hot). E marks every drawn leaf
+extracted, S schematics, M the real-number model (its parameters from block runs at the corner).
+Rows with mismatch give the worst of all their samples. Open items are listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist and run |
 |---|---|---|---|---|---|
 | offset after trim at 27 C | <= 150 uV | 69.9 | 67.4 | 67.9 | E, 12 samples a corner, CI run |
 | offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 99.0 | 93.8 | 90.1 | E, 12 samples a corner, CI run |
 | the same, 5 mV in series with one input (recorded) | | 101.6 | 149.1 | 106.3 | E, CI run of revision 259ba51, before the tia's reset Miller capacitor and SENS tracks changed |
-| trim reach below the middle | <= -6 mV | -7.36 | -7.23 | -7.44 | E, 6 samples a corner, CI run |
+| trim reach below the middle | <= -6 mV | -7.36 | -7.22 | -7.44 | E, 6 samples a corner, CI run |
 | trim reach above the middle | >= 6 mV | 7.24 | 7.11 | 7.32 | E, same runs |
 | largest trim step | <= 0.2 mV | 0.155 | 0.152 | 0.156 | E, same runs |
 | smallest trim step | >= 0 mV | 0.104 | 0.102 | 0.106 | E, same runs |
 | largest trim step, sense amplifier alone, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.135 | E, CI run of signoff/sense_amp.toml |
 | input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.0 | 22.7 | E, CI run |
 | sense loop phase margin | >= 55 deg | 89.9 | 92.5 | 88.3 | E, with the demodulator's schematic as its load (so signoff names it schematic), CI run |
-| reset loop phase margin (printed) | 45 deg | 62.8 | 48.3 | 55.6 | E, `signoff sim signoff/readout.toml loop --corner tt,ss_cold,ff_hot` with the reset Miller capacitor at 10 units |
+| reset loop phase margin (printed) | 45 deg | 62.8 | 48.3 | 55.6 | E, `signoff sim signoff/readout.toml loop --corner tt,ss_cold,ff_hot` with the reset Miller capacitor at 10 units; ss_cold and ff_hot read the same at their own supply (`signoff sim signoff/readout.toml loop --corner ss_cold,ff_hot` on the tree of 3e99377) |
 | DC path corner | <= 50 Hz | 0.076 | 0.0025 | 32.3 | E, CI run |
 | start-up after reset | <= 200 us | 0.0001 | 0.0001 | 0.0001 | E with S, CI run: the nodes are within 1 mV at the release, since the trim bias settles during reset |
 | integrator loop phase margin | >= 55 deg | 67.3 | 68.1 | 66.0 | S, CI run |
-| demodulator held offset (the project's own row) | <= 1 LSB | 0.24 | 0.34 | 0.26 | S, 6 samples a corner, CI run |
-| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 1.37 | 14.1 | 13.1 | E with S, CI run |
-| supply current, converting | <= 0.75 mA | 0.471 | | | E with S, CI run |
-| injection gain | 65 to 200 LSB/fC | 136.25 | 138.25 | 136.25 | E with S, CI run |
+| demodulator held offset (the project's own row) | <= 1 LSB | 0.24 | 0.34 | 0.27 | S, 6 samples a corner, CI run |
+| ADC wrong conversions near zero and after +-200 LSB (the project's own row) | 0 | 0 | 0 | 0 | S, 2 samples a corner, 37 conversions each, CI run |
+| ADC steps down in a quarter-LSB sweep (the project's own row) | 0 | 0 | 0 | 0 | S, same runs |
+| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 1.76 | 14.1 | 12.9 | E with S, codes 248 / -255, 217 / -223 and 284 / -294, CI run |
+| field offset at the middle trim codes (printed) | | -3.5 | -3 | -5 | E with S, same runs, in codes |
+| supply current, converting | <= 0.75 mA | 0.471 | 0.459 | 0.479 | E with S, same runs (the row judges tt) |
+| injection gain | 65 to 200 LSB/fC | 137.25 | 138.5 | 136.5 | E with S, CI run |
 | model: injection gain | recorded; within 2 % of the transistors' | 136.25 | 136.75 | 135.25 | M, CI run |
 | model: INL over 17 injection levels | <= 2 LSB | 0.43 | 0.49 | 0.46 | M, CI run |
 | model: field resolution in 100 Hz (an estimate from .noise) | recorded | 3.91 | 3.78 | 4.00 | M, CI run |
 | model: ADC DNL with the kit's MIM mismatch | recorded | 0.084 | | | M, 8 samples at tt, CI run |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model at nominal values in Icarus, CI run |
-| setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.386, 0.141, 0 | | | stock OpenROAD flow, slow and fast Liberty, CI run |
+| setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.385, 0.155, 0 | | | stock OpenROAD flow, slow and fast Liberty, CI run |
 
-The model's gain is within 0 % (tt), 1.09 % (ss_cold) and 0.73 % (ff_hot) of the transistors' injection
-gain in the rows above. The gm-tracking trim held a 5 mV offset in series with one input to 149 uV
-or less over -40 to 85 C (CI run of 259ba51), against 400 uV. The tester's trim through the channel, on the model at
-typical with its noise on, lands planted offsets of 1.234, -2.345, -3.1 and 0.77 mV within 60 uV
-(`tests/trim_channel_test.tcl`, run by `make test`). On the transistors (`make trim-channel-ngspice`:
-`signoff sim trim/channel.toml trim_channel --corner tt --schematic`, from the schematics at typical,
-run of revision 5583de1, 27 whole-channel transients in 5 rounds, 117 minutes on 7 cores) the same
-program read a zero of 0 codes and an injection gain of 146.75 codes per fC, and landed the
-1.234 mV planted on P on code 55 (read 0 uV) and the -2.345 mV planted on N on code 79 (read
-+90.6 uV). Each of those readings is a single conversion, since the transient has no noise. By the
-trim sweep of the amplifier in reset at the same corner (`signoff sim signoff/readout.toml trimsweep
---corner tt --schematic --samples 0`, schematics), codes 55 and 79 leave 166 and -201 uV of
-the planted offsets, where codes 54 and 80 would leave 32 and -68 uV: with no noise, the second
-conversion after RST_N still differs from the first by up to 5 codes, and the readings near zero
-are not monotone in the code. Decks of the same reader run by hand with five conversions show a
-conversion settling within three of the release, single conversions moved by up to 3 codes by the
-reader's 50 ns largest step, and, settled at a 5 ns step, readings of 0, -3 and 0 codes at trim
-codes 53, 54 and 55 (schematics, tt; see the design notes). That case is open in `signoff/pending`.
+The model's gain is within 0.73 % (tt), 1.26 % (ss_cold) and 0.92 % (ff_hot) of the transistors'
+injection gain in the rows above. Small fields at tt read exactly on either side of the channel's
+offset of -3.5 codes: +-200 V/m as 5 and -11 codes, +-50 V/m as -1 and -5 (`signoff sim
+signoff/readout.toml field --corner tt --at field=200`, and `field=50`, run of the tree that became
+b8655b1, with 20 ns comparator windows). Before the decisions were resolved, a review run read +-50 V/m as
+-3 and -3. The gm-tracking trim held a 5 mV offset in series with one input to 149 uV or less over -40 to
+85 C (CI run of 259ba51), against 400 uV.
 
-The four planted faults were caught in the CI run: wide_reset_switch (dcpath_corner), lost_slot
-(logic_bench), short_msb (model_inl) and the layout fault of signoff/sense_amp.toml. That run took
-7624 s (127 minutes) on 8 cores (readout on 7, then sense_amp), beside two hand-run readings on
-the eighth core, against the 30-minute target: the 39
-trim runs on the extracted trim DAC take 10 to 15 minutes each, and field and inject over 30.
+The tester's trim through the channel, on the model at typical with its noise on, lands planted
+offsets of 1.234, -2.345, -3.1 and 0.77 mV within 60 uV (`tests/trim_channel_test.tcl`, run by
+`make test`). On the transistors (`make trim-channel-ngspice`: `signoff sim trim/channel.toml
+trim_channel --corner tt --schematic`), the reader now discards three conversions after RST_N and
+resolves every comparator decision, so that a reading is a 301 us transient of about 75 minutes and
+the whole program about six hours on seven cores. That version has not been run. The last run
+(revision 5583de1, one discarded conversion, decisions not resolved, 117 minutes on 7 cores) landed
+the 1.234 mV planted on P on code 55 and the -2.345 mV planted on N on code 79, which by the trim
+sweep of the amplifier in reset leave 166 and -201 uV, where codes 54 and 80 would leave 32 and
+-68 uV. That case is open in `signoff/pending`.
+
+The four planted faults of the channel's configuration were caught in the CI run (wide_reset_switch
+by dcpath_corner, lost_slot and chop_with_sample by logic_bench, short_msb by model_inl), and the
+layout fault of signoff/sense_amp.toml by its LVS. Both configurations ended SIGNOFF PASS.
+
+### Run time
+
+The CI run of revision 0b1b51f took 5925 s (99 minutes) on 8 cores, against the 30-minute aim:
+the channel's configuration on 7 cores, with signoff/sense_amp.toml beside it on one. Its rows took
+5205 s and its faults 558 s after them. The table is `make minutes` on that run's folders: each
+bench's runs, its longest run and its core-minutes (the sum of its runs' minutes, with 7 or 8
+runs sharing the machine). On 2 cores the same work would take up to about five hours.
+
+| configuration | bench | runs | longest run, minutes | core-minutes |
+|---|---|---|---|---|
+| readout | trim | 39 | 8.4 | 157.3 |
+| readout | inject | 3 | 46.9 | 137.2 |
+| readout | field | 3 | 44.2 | 129.0 |
+| readout | adc | 6 | 11.7 | 68.2 |
+| readout | trimsweep | 18 | 7.9 | 59.9 |
+| readout | model | 11 | 3.3 | 19.3 |
+| readout | demodoff | 18 | 0.5 | 7.0 |
+| readout | startup | 3 | 4.4 | 6.7 |
+| readout | flow | 1 | 2.1 | 2.1 |
+| readout | loop | 3 | 0.4 | 1.0 |
+| readout | noise | 3 | 0.3 | 0.5 |
+| readout | dcpath | 3 | 0.1 | 0.3 |
+| readout | intloop | 3 | 0.0 | 0.1 |
+| readout | logic | 1 | 0.0 | 0.0 |
+| sense_amp | trimsweep | 3 | 7.8 | 16.1 |
+| all | | | | 604.6 |
+
+The field and inject runs start first and hold six of the seven slots for about 47 minutes, so
+the 39 trim runs shared one slot until then. The trim command bench took 401 core-minutes in the
+CI before the trim search ran the three amplifiers in lockstep. The whole-channel transients grew
+with the fine comparator steps, and the design notes ("CI time") give what was tried on them.
 
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`, the failures met
 on the way, with their causes and fixes, in `doc/design_notes.rst`, and the user guide is
