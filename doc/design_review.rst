@@ -202,8 +202,9 @@ closed channel, its benches and its CI run.
      - blocks
      - Every bench that converts includes fine steps over each comparator evaluation, generated
        by tools/comparator_steps.tcl. The circuit is unchanged.
-     - adc bench at three corners with mismatch samples (wrong_decisions, nonmonotone_steps,
-       windows_missed); field and inject re-read; small fields at tt
+     - adc bench at three corners with two mismatch samples each (wrong_decisions,
+       nonmonotone_steps and windows_missed all 0), field and inject re-read (CI run of 0b1b51f);
+       +-50 and +-200 V/m at tt (README, "Results")
    * - R27
      - The trim DAC's standing current flows in the first-stage sinks, so the loads no longer
        match the second stage and the untrimmed channel carries a systematic offset.
@@ -215,7 +216,7 @@ closed channel, its benches and its CI run.
        delays kept the held output still while the top plates opened.
      - costs margin
      - DUMP and CHOP move one CLK after SAMPLE falls, inside the guard.
-     - logic bench (order check), planted fault chop_with_sample
+     - logic bench (order check) and planted fault chop_with_sample (CI run of 0b1b51f)
    * - R29
      - A field step from -FS to +FS lowers each amplifier's output by about 89 mV, to about 0.19 V
        with the modulation, so the second stage has no margin at full scale.
@@ -237,4 +238,5 @@ closed channel, its benches and its CI run.
      - The trim program searches the three amplifiers in lockstep, the trim sweep is one DC sweep,
        the whole-channel rows start first, and signoff/sense_amp.toml runs beside the channel's
        configuration. Nothing is eased.
-     - README table of runs, minutes and core-minutes from the CI run
+     - README table of runs, minutes and core-minutes from the CI run of 0b1b51f (5925 s, not
+       yet the 30-minute aim)
