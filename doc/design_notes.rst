@@ -598,7 +598,10 @@ ff_hot as well as at tt. A two-line deck with both lines reads 1.8 V (ngspice 45
 `.spiceinit`). The trim and model commands were not affected, because they take SIGNOFF_VDD. The
 decks now take vdd from the header alone, the logic bridges of the controller take their levels
 from it (they were fixed at 1.8 V), and the measurement tests give 1.8 V themselves. Every deck
-figure at ss_cold and ff_hot before this change was read at 1.8 V.
+figure at ss_cold and ff_hot before this change was read at 1.8 V, and so were the supply corners
+of doc/crossings.rst, which was run again after the change. The CI run of 0b1b51f, at each corner's
+own supply, read the noise, loop and trim sweep figures as before to the printed digits, and the
+field gain error at ss_cold at 14.06 % as before.
 
 Comparator decisions resolved by breakpoints
 --------------------------------------------
