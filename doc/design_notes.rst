@@ -600,8 +600,8 @@ decks now take vdd from the header alone, the logic bridges of the controller ta
 from it (they were fixed at 1.8 V), and the measurement tests give 1.8 V themselves. Every deck
 figure at ss_cold and ff_hot before this change was read at 1.8 V, and so were the supply corners
 of doc/crossings.rst, which was run again after the change. The CI run of 0b1b51f, at each corner's
-own supply, read the noise, loop and trim sweep figures as before to the printed digits, and the
-field gain error at ss_cold at 14.06 % as before.
+own supply, read the noise and loop figures as before to the printed digits, the trim sweep's
+within 0.01 mV of the run before, and the field gain error at ss_cold at 14.06 % against 14.1 %.
 
 Comparator decisions resolved by breakpoints
 --------------------------------------------
