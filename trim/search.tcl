@@ -16,10 +16,7 @@ proc trim::search {reader} {
 
     # Keep the nearer end when the range does not cross zero
     if {($at_low < 0) == ($at_high < 0)} {
-        if {abs($at_low) <= abs($at_high)} {
-            return [list $low $at_low]
-        }
-        return [list $high $at_high]
+        return [nearer $low $at_low $high $at_high]
     }
 
     while {$high - $low > 1} {
@@ -33,11 +30,7 @@ proc trim::search {reader} {
             set at_high $at_middle
         }
     }
-
-    if {abs($at_low) <= abs($at_high)} {
-        return [list $low $at_low]
-    }
-    return [list $high $at_high]
+    return [nearer $low $at_low $high $at_high]
 }
 
 # Return the largest magnitude of a list of readings
