@@ -64,7 +64,7 @@ trim-channel:
 # Run the same trim program on the transistors in ngspice at typical, from the schematics, outside
 # CI: each reading a whole-channel transient, up to seven side by side in five rounds
 trim-channel-ngspice: build
-	signoff sim trim/channel.toml trim_channel --corner tt --schematic --out build/trim_channel_ngspice
+	TRIM_CHANNEL_CACHE=$(CURDIR)/build/trim_channel_cache signoff sim trim/channel.toml trim_channel --corner tt --schematic --out build/trim_channel_ngspice
 
 # Run the controller and the model through the logic bench in Icarus
 logic:

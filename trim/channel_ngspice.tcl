@@ -38,6 +38,9 @@ namespace eval channel::spice {
     # Read the fourth VALID, and stop 21 CLK after the DEMOD rise that starts its conversion
     variable reading_valid 4
     variable stop_tclk [expr {20 + 25.5 + 4 * 128 + 21}]
+    # Finished readings by their deck, so that a run stopped part-way or a later run of the same
+    # decks reads them again instead of simulating them again; empty for none
+    variable cache {}
 }
 
 # A reading's key: SEL, the two trim codes, TEST and the injection level
@@ -159,10 +162,55 @@ proc channel::spice::deck {key} {
             append text "vpin_t$side$k t$side$k 0 [expr {($code >> $k & 1) * $vdd}]\n"
         }
     }
-    append text ".control\nsave v(valid) v(code)\ntran 20n [format %.1fu [expr {$stop_tclk * 520.8333e-3}]] 0 50n\n"
+    append text ".control\nsave v(valid) v(code)\ntran 20n [format %.1fu [expr {$stop_tclk * 520.8333e-3}]] 0 200n\n"
     append text "meas tran reading find v(code) when v(valid)=0.9 rise=$reading_valid\n"
     append text "echo \"READING \$&reading\"\n.endc\n.end\n"
     return $text
+}
+
+# A reading's name in the cache: the SHA-1 of its deck with the header and the netlist, whose paths
+# change from run to run, replaced by their contents' SHA-1
+proc channel::spice::cache_id {text} {
+    variable header
+    variable netlist
+    package require sha1
+    set map {}
+    foreach path [list $header $netlist] {
+        lappend map "\"$path\"" "sha1:[sha1::sha1 -hex -file $path]"
+    }
+    return [sha1::sha1 -hex [string map $map $text]]
+}
+
+# A reading's code from the cache, or an empty string
+proc channel::spice::cached {id} {
+    variable cache
+    if {$cache eq {}} {
+        return {}
+    }
+    set path [file join $cache $id code]
+    if {![file exists $path]} {
+        return {}
+    }
+    set file [open $path]
+    set code [string trim [read $file]]
+    close $file
+    if {![string is double -strict $code]} {
+        error "cached reading $id holds '$code', not a code"
+    }
+    return $code
+}
+
+proc channel::spice::keep {id folder code} {
+    variable cache
+    if {$cache eq {}} {
+        return
+    }
+    set place [file join $cache $id]
+    file mkdir $place
+    file copy -force [file join $folder reading.sp] [file join $folder reading.log] $place
+    set file [open [file join $place code] w]
+    puts $file $code
+    close $file
 }
 
 # Run readings side by side, each in its own folder; returns their codes by key
@@ -172,11 +220,19 @@ proc channel::spice::run_batch {keys} {
     set running {}
     set codes [dict create]
     foreach key $keys {
+        set text [deck $key]
+        set id [cache_id $text]
+        set code [cached $id]
+        if {$code ne {}} {
+            dict set codes $key $code
+            channel::log "  reading $key: code $code, from the cache ($id)"
+            continue
+        }
         incr count
         set folder [file join $dir [format reading%02d $count]]
         file mkdir $folder
         set file [open [file join $folder reading.sp] w]
-        puts $file [string map [list {$ROOT/} ./root/] [deck $key]]
+        puts $file [string map [list {$ROOT/} ./root/] $text]
         close $file
         file delete [file join $folder root]
         file link -symbolic [file join $folder root] $channel::root
@@ -184,10 +240,10 @@ proc channel::spice::run_batch {keys} {
         puts $file "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
         close $file
         set pipe [open |[list sh -c "cd '$folder' && exec ngspice -b reading.sp > reading.log 2>&1"] r]
-        lappend running $pipe $key $folder
+        lappend running $pipe $key $folder $id
         channel::log "  reading [format %02d $count] started: $key"
     }
-    foreach {pipe key folder} $running {
+    foreach {pipe key folder id} $running {
         read $pipe
         set failed [catch {close $pipe}]
         set file [open [file join $folder reading.log]]
@@ -206,6 +262,7 @@ proc channel::spice::run_batch {keys} {
             error "reading $key printed no code (see $folder/reading.log)"
         }
         dict set codes $key [lindex $found 1]
+        keep $id $folder [lindex $found 1]
         channel::log "  reading $key: code [lindex $found 1]"
     }
     return $codes
@@ -266,6 +323,7 @@ proc channel::spice::replay {runner} {
 
 # The bench: the corner from signoff, the program replayed over ngspice runs, its figures printed
 proc channel::spice::main {} {
+    variable cache
     variable dir
     variable header
     variable netlist
@@ -280,6 +338,9 @@ proc channel::spice::main {} {
     set netlist $::env(SIGNOFF_NETLIST)
     set dir $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
+    if {[info exists ::env(TRIM_CHANNEL_CACHE)] && $::env(TRIM_CHANNEL_CACHE) ne {}} {
+        set cache [file normalize $::env(TRIM_CHANNEL_CACHE)]
+    }
     if {![file exists [file join $channel::root build rtl readout_ctrl.vvp]]} {
         error "build/rtl/readout_ctrl.vvp is missing: run make rtl"
     }
