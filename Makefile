@@ -62,7 +62,9 @@ trim-channel:
 	tclsh trim/channel.tcl model tests/cases/model_params_tt.svh 1.234e-3 -2.345e-3
 
 # Run the same trim program on the transistors in ngspice at typical, from the schematics, outside
-# CI: each reading a whole-channel transient, up to seven side by side in five rounds
+# CI: each reading a whole-channel transient, up to seven side by side, in two rounds where each
+# trim's line through its ends crosses within a code of the true crossing; finished readings are
+# kept by their deck in build/trim_channel_cache
 trim-channel-ngspice: build
 	TRIM_CHANNEL_CACHE=$(CURDIR)/build/trim_channel_cache signoff sim trim/channel.toml trim_channel --corner tt --schematic --out build/trim_channel_ngspice
 

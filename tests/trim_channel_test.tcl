@@ -62,8 +62,9 @@ expect "P reads -40 uV" { dict get $result residual_p } -40.0 1e-6
 # N: -2.0 mV crosses at code 79.4: code 79 leaves -50 uV
 expect "N lands on code 79" { dict get $result code_n } 79
 expect "N reads -50 uV" { dict get $result residual_n } -50.0 1e-6
-# Zero, two gain readings, then 9 codes an amplifier read twice each
-expect "39 readings in all" { expr {$standin::calls} } 39
+# Zero, two gain readings, then 5 codes an amplifier read twice each: the two ends, then the line
+# through them crosses at the true code, so the three codes around it bracket the zero at once
+expect "23 readings in all" { expr {$standin::calls} } 23
 # The opposite signs swap the codes' sides of the middle
 set result [standin_run -2.0e-3 1.0e-3]
 expect "swapped offsets: P lands on code 79" { dict get $result code_p } 79
@@ -73,7 +74,7 @@ puts "two agreeing readings"
 # The fourth call is P's first reading at code 0 (zero, two gain readings before it)
 set result [standin_run 1.0e-3 -2.0e-3 4]
 expect "a reading of the wrong sign is outvoted" { dict get $result code_p } 56
-expect "a third reading was taken where two disagreed" { expr {$standin::calls} } 40
+expect "a third reading was taken where two disagreed" { expr {$standin::calls} } 24
 
 puts "broken readings"
 expect_error "a garbled reading fails" { channel::run standin::garbled }

@@ -18,6 +18,51 @@ expect "falling trim leaves -60 uV" { lindex [trim::search falling] 1 } -6e-5 1e
 expect "offset beyond reach stops at code 0" { lindex [trim::search beyond] 0 } 0
 expect_error "a failed reading stops the search" { trim::search broken }
 
+puts "search in batches around the line's crossing"
+set batches {}
+proc batch {trim codes} {
+    lappend ::batches $codes
+    lmap code $codes { $trim $code }
+}
+expect "rising trim finds code 82" { lindex [trim::search_secant {batch rising}] 0 } 82
+expect "rising trim leaves -5 uV" { lindex [trim::search_secant {batch rising}] 1 } -5e-6 1e-9
+expect "falling trim finds code 96" { lindex [trim::search_secant {batch falling}] 0 } 96
+expect "falling trim leaves -60 uV" { lindex [trim::search_secant {batch falling}] 1 } -6e-5 1e-9
+expect "offset beyond reach stops at code 0" { lindex [trim::search_secant {batch beyond}] 0 } 0
+set batches {}
+trim::search_secant {batch rising}
+# rising crosses zero at 82.04: the ends, then 81, 82 and 83
+expect "a straight trim takes the ends, then the three codes around the crossing" { set batches } {{0 127} {81 82 83}}
+# Bowed trims: the line through the ends misses the crossing by several codes, in either direction
+proc bowed_up {code} { expr {0.13e-3 * ($code - 64) - 2.345e-3 + 2.0e-3 * (($code - 64) / 64.0) ** 2} }
+proc bowed_down {code} { expr {-0.13e-3 * ($code - 64) + 4.1e-3 - 2.0e-3 * (($code - 64) / 64.0) ** 2} }
+proc kinked {code} { expr {$code < 70 ? 0.3e-3 * ($code - 70) : 0.05e-3 * ($code - 70) - 0.2e-4} }
+foreach trim {rising falling beyond bowed_up bowed_down kinked} {
+    expect "$trim: lands where bisection lands" {
+        expr {[trim::search_secant [list batch $trim]] eq [trim::search $trim]}
+    } 1
+    expect "$trim: one code at a time lands there too" {
+        expr {[trim::search_secant [list batch $trim] 1] eq [trim::search $trim]}
+    } 1
+}
+set batches {}
+trim::search_secant {batch bowed_up}
+expect "a bowed trim takes more than two batches" { expr {[llength $batches] > 2} } 1
+expect "no batch is wider than three" { tcl::mathfunc::max {*}[lmap b $batches {llength $b}] } 3
+expect "no code read twice" {
+    set all [concat {*}$batches]
+    expr {[llength $all] == [llength [lsort -unique $all]]}
+} 1
+proc batch_broken {codes} {
+    lmap code $codes { if {$code == 82} { error "no reading at code 82" }; rising $code }
+}
+proc batch_short {codes} { lrange [lmap code $codes { rising $code }] 1 end }
+proc batch_garbled {codes} { lmap code $codes { format %gx [rising $code] } }
+expect_error "a failed reading stops the search" { trim::search_secant batch_broken }
+expect_error "a batch short of a reading stops the search" { trim::search_secant batch_short }
+expect_error "a garbled reading stops the search" { trim::search_secant batch_garbled }
+expect_error "a width of 0 fails" { trim::search_secant {batch rising} 0 }
+
 puts "lockstep search on known trims"
 set counted 0
 proc all {trims codes} {

@@ -8,6 +8,12 @@
 # backend does this); an offset reading is the mean of 256 conversions, and a sign is taken from
 # two readings that agree (a third decides when they do not).
 #
+# A tester takes readings several at once, so the program asks for them in batches: the zero with
+# the two gain readings, then each amplifier's two end codes, then three codes at a time around
+# the crossing of the straight line through the nearest readings either side of zero
+# (trim::search_secant). A backend that has not got a reading yet may answer with the error code
+# {CHANNEL MISSING key}; a batch gathers those into one error naming every missing reading.
+#
 # Usage: tclsh trim/channel.tcl model PARAMS.svh [PLANTED_P_V PLANTED_N_V]
 # runs the search on the real-number model with its noise on (model/trim_bench.sv); the
 # parameter file is one that the model bench writes (model_params.svh of a run at a corner).
@@ -40,46 +46,84 @@ proc channel::read_mean {sel trimp trimn test vinj_mv n} {
     return $mean
 }
 
-# The zero: both amplifiers taken out (SEL = 11)
-proc channel::zero {} {
-    variable conversions
-    return [read_mean 3 64 64 0 0.0 $conversions]
+# Readings of a list of {sel trimp trimn test vinj_mv n}, in that order; where the backend has not
+# got some of them yet, one error names them all
+proc channel::read_batch {specs} {
+    set values {}
+    set missing {}
+    foreach spec $specs {
+        if {[catch {read_mean {*}$spec} value options]} {
+            set code [dict get $options -errorcode]
+            if {[lrange $code 0 1] ne {CHANNEL MISSING}} {
+                return -options $options $value
+            }
+            lappend missing {*}[lrange $code 2 end]
+            lappend values {}
+            continue
+        }
+        lappend values $value
+    }
+    if {[llength $missing] > 0} {
+        return -code error -errorcode [list CHANNEL MISSING {*}$missing] \
+            "[llength $missing] readings have not run: [join $missing {, }]"
+    }
+    return $values
 }
 
-# Codes per fC from two injected readings of opposite sign
-proc channel::gain {} {
+# The zero, both amplifiers taken out (SEL = 11), and the gain in codes per fC from two injected
+# readings of opposite sign; returns the two
+proc channel::zero_and_gain {} {
+    variable conversions
     variable gain_conversions
     variable inj_mv
     variable cinj_f
-    set up [read_mean 0 64 64 1 $inj_mv $gain_conversions]
-    set down [read_mean 0 64 64 1 [expr {-$inj_mv}] $gain_conversions]
+    lassign [read_batch [list [list 3 64 64 0 0.0 $conversions] \
+        [list 0 64 64 1 $inj_mv $gain_conversions] \
+        [list 0 64 64 1 [expr {-$inj_mv}] $gain_conversions]]] zero up down
     set charge_fc [expr {$cinj_f * $inj_mv * 1e-3 * 1e15}]
     set gain [expr {($up - $down) / (2.0 * $charge_fc)}]
     if {$gain <= 0} {
         error "injection gives [format %.3f $gain] codes per fC: the channel does not convert"
     }
-    return $gain
+    return [list $zero $gain]
 }
 
-# An amplifier's offset in uV at a trim code, from readings that agree in sign; the channel reads
-# an amplifier's offset as a field of the opposite sign, so the code's sign is turned
-proc channel::offset_uv {amp code zero scale} {
+# An amplifier's offsets in uV at a list of trim codes, each from readings that agree in sign; the
+# channel reads an amplifier's offset as a field of the opposite sign, so the code's sign is turned
+proc channel::offsets_uv {amp codes zero scale} {
     variable conversions
     set sel [expr {$amp eq "p" ? 1 : 2}]
-    set trimp [expr {$amp eq "p" ? $code : 64}]
-    set trimn [expr {$amp eq "n" ? $code : 64}]
+    set specs {}
+    foreach code $codes {
+        set trimp [expr {$amp eq "p" ? $code : 64}]
+        set trimn [expr {$amp eq "n" ? $code : 64}]
+        lappend specs [list $sel $trimp $trimn 0 0.0 $conversions]
+    }
+    set first [read_batch $specs]
+    set second [read_batch $specs]
     set readings {}
-    foreach k {1 2} {
-        lappend readings [expr {($zero - [read_mean $sel $trimp $trimn 0 0.0 $conversions]) * $scale}]
+    set disputed {}
+    foreach code $codes spec $specs one $first two $second {
+        set pair [list [expr {($zero - $one) * $scale}] [expr {($zero - $two) * $scale}]]
+        lappend readings $pair
+        if {([lindex $pair 0] < 0) != ([lindex $pair 1] < 0)} {
+            lappend disputed $spec
+        }
     }
-    if {([lindex $readings 0] < 0) != ([lindex $readings 1] < 0)} {
-        lappend readings [expr {($zero - [read_mean $sel $trimp $trimn 0 0.0 $conversions]) * $scale}]
-        set value [lindex [lsort -real $readings] 1]
-    } else {
-        set value [expr {([lindex $readings 0] + [lindex $readings 1]) / 2.0}]
+    set third [read_batch $disputed]
+    set values {}
+    foreach code $codes spec $specs pair $readings {
+        set at [lsearch -exact $disputed $spec]
+        if {$at >= 0} {
+            lappend pair [expr {($zero - [lindex $third $at]) * $scale}]
+            set value [lindex [lsort -real $pair] 1]
+        } else {
+            set value [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}]
+        }
+        log "  amplifier $amp code $code reads [format %.1f $value] uV ([join [lmap r $pair {format %.1f $r}] {, }])"
+        lappend values $value
     }
-    log "  amplifier $amp code $code reads [format %.1f $value] uV ([join [lmap r $readings {format %.1f $r}] {, }])"
-    return $value
+    return $values
 }
 
 proc channel::log {line} {
@@ -97,9 +141,8 @@ proc channel::log {line} {
 proc channel::calibrate {} {
     variable nominal_gain
     variable uv_per_code
-    set zero [zero]
+    lassign [zero_and_gain] zero gain
     log "zero (SEL = 11): [format %.3f $zero] codes"
-    set gain [gain]
     set scale [expr {$uv_per_code * $nominal_gain / $gain}]
     log "injection gain: [format %.2f $gain] codes per fC, so [format %.2f $scale] uV a code with one amplifier"
     return [dict create zero $zero gain $gain scale $scale]
@@ -107,7 +150,7 @@ proc channel::calibrate {} {
 
 # One amplifier's search against the zero and scale of calibrate; returns its code and residual
 proc channel::trim_amp {amp calibration} {
-    lassign [trim::search [list channel::offset_at $amp [dict get $calibration zero] [dict get $calibration scale]]] \
+    lassign [trim::search_secant [list channel::offsets_at $amp [dict get $calibration zero] [dict get $calibration scale]]] \
         code residual
     log "amplifier $amp: code $code, reads [format %.1f $residual] uV"
     return [list $code $residual]
@@ -155,9 +198,9 @@ proc channel::model_read {vvp sel trimp trimn test vinj_mv n seed} {
     return [lindex $means 1]
 }
 
-# The search reader passes the code last; put it in its place
-proc channel::offset_at {amp zero scale code} {
-    offset_uv $amp $code $zero $scale
+# The search reader passes the codes last; put them in their place
+proc channel::offsets_at {amp zero scale codes} {
+    offsets_uv $amp $codes $zero $scale
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

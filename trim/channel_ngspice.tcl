@@ -15,10 +15,11 @@
 # so an electrode at VCM - Vos reads exactly as an offset Vos of that amplifier's input.
 #
 # Readings run in parallel, each in its own folder with one ngspice thread. The program is
-# replayed over the finished readings; where it stops on a reading not run yet, that reading is
-# run, with the readings the program would ask for next under either sign of it (a search step
-# waits on the one before, so this halves the number of rounds). Each amplifier's search is
-# replayed on its own, so the two run side by side.
+# replayed over the finished readings; where it stops on a batch of readings not run yet, that
+# batch is run, with the batches after it that do not wait on its values (the zero and gain
+# readings only scale the offsets, so each search's two ends run beside them). Each amplifier's
+# search is replayed on its own, so the two run side by side: the first round takes the zero, the
+# two gain readings and the four ends, the next the three codes around each line's crossing.
 #
 # Usage: tclsh trim/channel_ngspice.tcl [PLANTED_P_V PLANTED_N_V [JOBS]]
 
@@ -29,7 +30,7 @@ namespace eval channel::spice {
     variable guess [dict create]
     variable planted {p 0.0 n 0.0}
     variable jobs 7
-    variable depth 2
+    variable depth 1
     variable count 0
     variable dir {}
     variable header {}
@@ -86,8 +87,9 @@ proc channel::spice::suppose {key} {
 }
 
 # Replay a part of the program over the store and the guesses, and return the readings it needs:
-# the first missing one, then, for each value it may take, what the part asks for next, down to
-# depth branching readings
+# the first missing batch, then what the part asks for next under supposed values, down to depth
+# batches that may branch the search. A batch of offset readings branches it; its readings are
+# supposed all below the zero, then all above
 proc channel::spice::explore {script depth} {
     variable guess
     if {![catch {uplevel #0 $script} message options]} {
@@ -97,16 +99,22 @@ proc channel::spice::explore {script depth} {
     if {[lrange $code 0 1] ne {CHANNEL MISSING}} {
         return -options $options $message
     }
-    set missing [lindex $code 2]
-    set needed [list $missing]
-    set values [suppose $missing]
-    if {[llength $values] > 1} {
+    set missing [lrange $code 2 end]
+    set needed $missing
+    set branches 1
+    foreach key $missing {
+        set branches [expr {max($branches, [llength [suppose $key]])}]
+    }
+    if {$branches > 1} {
         incr depth -1
     }
     if {$depth > 0} {
-        foreach value $values {
+        for {set branch 0} {$branch < $branches} {incr branch} {
             set saved $guess
-            dict set guess $missing $value
+            foreach key $missing {
+                set values [suppose $key]
+                dict set guess $key [lindex $values [expr {min($branch, [llength $values] - 1)}]]
+            }
             lappend needed {*}[explore $script $depth]
             set guess $saved
         }
@@ -169,7 +177,8 @@ proc channel::spice::deck {key} {
 }
 
 # A reading's name in the cache: the SHA-1 of its deck with the header and the netlist, whose paths
-# change from run to run, replaced by their contents' SHA-1
+# change from run to run, and every project file that it reads by $ROOT/ (the controller's build)
+# replaced by their contents' SHA-1
 proc channel::spice::cache_id {text} {
     variable header
     variable netlist
@@ -177,6 +186,13 @@ proc channel::spice::cache_id {text} {
     set map {}
     foreach path [list $header $netlist] {
         lappend map "\"$path\"" "sha1:[sha1::sha1 -hex -file $path]"
+    }
+    foreach {match path} [regexp -all -inline {\$ROOT/([^"\s]+)} $text] {
+        set file [file join $channel::root $path]
+        if {![file exists $file]} {
+            error "the deck reads $path, which is missing"
+        }
+        lappend map $match "sha1:[sha1::sha1 -hex -file $file]"
     }
     return [sha1::sha1 -hex [string map $map $text]]
 }

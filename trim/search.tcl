@@ -33,6 +33,55 @@ proc trim::search {reader} {
     return [nearer $low $at_low $high $at_high]
 }
 
+# Find the code whose offset is nearest zero in few rounds of readings, for a tester whose readings
+# are slow but can be taken several at once: read both ends, then, until two neighbouring codes
+# read on either side of zero, the codes around the crossing of the straight line through the
+# nearest readings either side, `width` at a time. reader takes a list of codes and returns their
+# offsets. Where the offset's sign changes once over the codes, this lands on the code that
+# bisection lands on, since both end on the one neighbouring pair that the sign changes across.
+proc trim::search_secant {reader {width 3}} {
+    variable code_min
+    variable code_max
+    if {![string is integer -strict $width] || $width < 1} {
+        error "width '$width' is not a positive count"
+    }
+    set low $code_min
+    set high $code_max
+    lassign [read_step $reader [list $low $high] 2] at_low at_high
+
+    # Keep the nearer end when the range does not cross zero
+    if {($at_low < 0) == ($at_high < 0)} {
+        return [nearer $low $at_low $high $at_high]
+    }
+
+    while {$high - $low > 1} {
+        # The line's crossing, and `width` codes around it strictly between low and high
+        set crossing [expr {$low + double($at_low) / ($at_low - $at_high) * ($high - $low)}]
+        set first [expr {int(round($crossing)) - ($width - 1) / 2}]
+        set first [expr {max($low + 1, min($first, $high - $width))}]
+        set codes {}
+        for {set code $first} {$code < $first + $width && $code < $high} {incr code} {
+            if {$code > $low} {
+                lappend codes $code
+            }
+        }
+
+        # Narrow the range from below, as bisection would on each code in turn
+        set readings [read_step $reader $codes [llength $codes]]
+        foreach code $codes at_code $readings {
+            if {($at_code < 0) == ($at_low < 0)} {
+                set low $code
+                set at_low $at_code
+            } else {
+                set high $code
+                set at_high $at_code
+                break
+            }
+        }
+    }
+    return [nearer $low $at_low $high $at_high]
+}
+
 # Return the largest magnitude of a list of readings
 proc trim::worst {values} {
     if {[llength $values] == 0} {

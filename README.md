@@ -139,7 +139,7 @@ that every failing item is listed in `signoff/pending`.
 | `make picture` | renders the drawn core into `doc/sense_amp_layout.png` |
 | `make logic` | runs the controller and the model through the logic bench in Icarus and prints its failures and unknown outputs after reset |
 | `make trim-channel` | runs the tester's trim through the channel (SEL, zero at SEL = 11, gain from injection, RST_N after every code, 256 conversions a reading) on the real-number model at typical with its noise on, with 1.234 mV and -2.345 mV planted on the two amplifiers (about half a minute) |
-| `make trim-channel-ngspice` | runs the same trim program on the transistors in ngspice at typical from the schematics (`trim/channel.toml`), each reading a whole-channel transient of three discarded conversions and a fourth that is read, with resolved comparator decisions, the planted offsets applied as the field electrode's voltage during each amplifier's readings; up to seven readings at once in five rounds, about six hours |
+| `make trim-channel-ngspice` | runs the same trim program on the transistors in ngspice at typical from the schematics (`trim/channel.toml`), each reading a whole-channel transient of three discarded conversions and a fourth that is read, with resolved comparator decisions, the planted offsets applied as the field electrode's voltage during each amplifier's readings; up to seven readings at once: the zero, the two gain readings and both trims' end codes, then the three codes around each line's crossing, and more rounds only where a trim bows (about 75 minutes a round); finished readings are kept by their deck in `build/trim_channel_cache` |
 | `make datasheet` | writes the datasheet's table from the last sign-off run's values |
 | `make flow` | runs the controller through the kit's stock OpenROAD flow in `build/flow` (about 2 minutes on 2 cores) and prints its worst setup slack at the slow corner, its worst hold slack and its routing and antenna violations |
 
