@@ -136,16 +136,22 @@ The trim codes are found at 27 C and kept over temperature. ``trim/trim.tcl`` se
 readings of each plate against VCM in ngspice, with the amplifiers in reset as followers of their
 own plates. On a tester you read the offsets through the channel, as ``trim/channel.tcl`` does:
 
-1. Set TEST low, SEL = 11, pulse RST_N, wait out the start-up (200 us), discard one conversion and
-   average 256: this is the zero code.
+1. Set TEST low, SEL = 11, pulse RST_N, wait out the start-up (200 us), discard three conversions
+   and average 256: this is the zero code. The amplifiers' outputs settle over the first three
+   conversions after the release (the real-number model, which has no release transient, discards
+   one).
 2. Set TEST high, VINJ = VCM + 40 mV and then VCM - 40 mV, and read the gain in codes per fC from
    the two means (16 conversions each serve). A code with one amplifier is 100 uV x 133 / gain.
 3. Set TEST low and SEL = 01, choose a code for TRIMP, pulse RST_N, wait out the start-up, discard
-   one conversion and average at least 256. Subtract the zero code and scale; the channel reads an
+   three conversions and average at least 256. Subtract the zero code and scale; the channel reads an
    offset as a field of the opposite sign. Read twice, and a third time if the two disagree in
    sign. One conversion carries about 180 uV rms of noise, so fewer conversions do not resolve the
    130 uV trim step.
-4. Search TRIMP by halving between codes 0 and 127, towards the code whose reading is nearest zero.
+4. Read codes 0 and 127; then read the three codes around the crossing of the straight line
+   through the nearest readings either side of zero, and repeat until two neighbouring codes read
+   on either side of zero. Keep the one of them whose reading is nearer zero. Where readings can be
+   taken several at once, both amplifiers' ends go with the zero and gain readings, and the
+   three-code reads of both amplifiers go together.
 5. Repeat with SEL = 10 for TRIMN.
 
 ``make trim-channel`` runs this program on the real-number model at typical with its noise on and

@@ -666,6 +666,15 @@ trim sweep operating points at ss_cold falling back to gmin stepping, and 11,535
   deck uses it. The inject deck and the channel trim keep 50 ns, since 200 ns was not confirmed there.
 - The whole-channel rows stand first in the lock, so field and inject start with the first trim
   run, and signoff/sense_amp.toml runs beside the channel's configuration.
+- The trim program's lockstep search takes each trim's next code at the crossing of the straight
+  line through its range's two readings, with the Illinois rule against creeping, instead of the
+  range's middle. Replayed over the 18 trim sweeps of the CI run of 0b1b51f (three corners, six
+  samples each) with 41 planted offsets from -7.5 to 7.5 mV, it read at most 4 codes against
+  bisection's 9 and landed on bisection's code in all 738 cases. Runs of the trim bench at tt
+  (nominal and two samples), ss_cold and ff_hot (nominal) read the same codes and the same offsets
+  to the printed digit as that CI run, with 4 operating points of search instead of 9; a run took
+  1.5 to 2.2 minutes beside eight other simulations (`signoff sim signoff/readout.toml trim`,
+  extracted leaves).
 
 Field run stopped at ss_cold
 ----------------------------

@@ -98,6 +98,36 @@ expect "lockstep agrees with single searches" {
 set counted 0
 trim::search_lockstep {all {rising falling beyond}} 3
 expect "lockstep takes nine readings" { set counted } 9
+puts "lockstep search by the line's crossing"
+set trims {rising falling beyond bowed_up bowed_down kinked}
+expect "the secant rule lands where bisection lands on every trim" {
+    codes_of [trim::search_lockstep [list all $trims] [llength $trims] secant]
+} [lmap trim $trims { lindex [trim::search $trim] 0 }]
+expect "and leaves the same offsets" {
+    apart [values_of [trim::search_lockstep [list all $trims] [llength $trims] secant]] \
+        [lmap trim $trims { lindex [trim::search $trim] 1 }]
+} 0 1e-12
+expect "reversed order gives reversed codes" {
+    codes_of [trim::search_lockstep [list all [lreverse $trims]] [llength $trims] secant]
+} [lreverse [lmap trim $trims { lindex [trim::search $trim] 0 }]]
+set counted 0
+trim::search_lockstep {all {rising falling beyond}} 3 secant
+# rising crosses at 82.04 and falling at 95.54: the ends, then 82 and 96, then 83 and 95
+expect "straight trims take four readings" { set counted } 4
+set counted 0
+trim::search_lockstep {all {bowed_up bowed_down}} 2 secant
+# bowed_up reads 0, 127, 67, 79, 82, 81, 80; bowed_down 0, 127, 80, 91, 94, 92, 93
+expect "bowed trims take seven readings" { set counted } 7
+proc steep {code} { expr {$code < 126 ? -1e-3 : 1e-3 * ($code - 125)} }
+set counted 0
+expect "a trim that crosses at its last code lands there" {
+    codes_of [trim::search_lockstep {all {steep}} 1 secant]
+} [lindex [trim::search steep] 0]
+expect "and takes no more than bisection's nine readings" { expr {$counted <= 9} } 1
+expect_error "an unknown rule fails" { trim::search_lockstep {all {rising}} 1 middle }
+proc broken_82 {code} { if {$code == 82} { error "no reading at code 82" }; rising $code }
+expect_error "a failed reading stops the secant search" { trim::search_lockstep {all {falling broken_82}} 2 secant }
+
 proc short {codes} { lrange [all {rising falling} $codes] 0 0 }
 proc garbled {codes} { list [rising [lindex $codes 0]] 1.2e-3x }
 proc blank {codes} { list [rising [lindex $codes 0]] {} }
@@ -146,6 +176,9 @@ puts "lockstep driver against a stand-in simulator"
 proc lockstep {} { trim::search_lockstep {trim::offsets_at {p n l}} 3 }
 expect "lockstep search through the pipe" {
     with_fake ok { codes_of [lockstep] } fake_ngspice_trim.tcl
+} {82 96 27}
+expect "lockstep search by the line's crossing through the pipe" {
+    with_fake ok { codes_of [trim::search_lockstep {trim::offsets_at {p n l}} 3 secant] } fake_ngspice_trim.tcl
 } {82 96 27}
 expect "offsets read in the order asked" {
     with_fake ok { trim::offsets_at {l p} {27 82} } fake_ngspice_trim.tcl

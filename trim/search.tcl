@@ -120,15 +120,26 @@ proc trim::parse {lines tag} {
     return [list $values $faults]
 }
 
-# Run several bisections side by side: each reading sets every code and returns every offset.
-# A trim that has settled holds its chosen code while the others go on.
-proc trim::search_lockstep {reader count} {
+# Run several searches side by side: each reading sets every code and returns every offset.
+# A trim that has settled holds its chosen code while the others go on. Each open trim's next
+# code is its range's middle (rule bisect), or the crossing of the line through its range's two
+# readings (rule secant), rounded into the range, with the Illinois rule: an end that has held
+# through two readings in a row counts at half its reading, so that a bowed trim does not creep
+# up on its crossing a code at a time. Where a trim's offset changes sign once over the codes,
+# both rules end on the one neighbouring pair that it changes across, and so on the same code.
+proc trim::search_lockstep {reader count {rule bisect}} {
     variable code_min
     variable code_max
+    if {$rule ni {bisect secant}} {
+        error "search rule '$rule' is not bisect or secant"
+    }
     set lows [lrepeat $count $code_min]
     set highs [lrepeat $count $code_max]
     set at_lows [read_step $reader $lows $count]
     set at_highs [read_step $reader $highs $count]
+    # the weights of the ends' readings in the line, and the end that moved last
+    set weights [lrepeat $count {1.0 1.0}]
+    set moved [lrepeat $count {}]
 
     # Settle the trims whose range does not cross zero
     set results [lrepeat $count {}]
@@ -152,8 +163,15 @@ proc trim::search_lockstep {reader count} {
             }
             if {[lindex $results $k] ne ""} {
                 lappend codes [lindex $results $k 0]
-            } else {
+            } elseif {$rule eq "bisect"} {
                 lappend codes [expr {($low + $high) / 2}]
+                lappend open $k
+            } else {
+                lassign [lindex $weights $k] weight_low weight_high
+                set at_low [expr {$weight_low * [lindex $at_lows $k]}]
+                set at_high [expr {$weight_high * [lindex $at_highs $k]}]
+                set crossing [expr {$low + $at_low / ($at_low - $at_high) * ($high - $low)}]
+                lappend codes [expr {max($low + 1, min($high - 1, int(round($crossing))))}]
                 lappend open $k
             }
         }
@@ -166,13 +184,25 @@ proc trim::search_lockstep {reader count} {
         foreach k $open {
             set middle [lindex $codes $k]
             set at_middle [lindex $readings $k]
+            lassign [lindex $weights $k] weight_low weight_high
             if {($at_middle < 0) == ([lindex $at_lows $k] < 0)} {
                 lset lows $k $middle
                 lset at_lows $k $at_middle
+                set weight_low 1.0
+                if {[lindex $moved $k] eq "low"} {
+                    set weight_high [expr {$weight_high / 2.0}]
+                }
+                lset moved $k low
             } else {
                 lset highs $k $middle
                 lset at_highs $k $at_middle
+                set weight_high 1.0
+                if {[lindex $moved $k] eq "high"} {
+                    set weight_low [expr {$weight_low / 2.0}]
+                }
+                lset moved $k high
             }
+            lset weights $k [list $weight_low $weight_high]
         }
     }
 }

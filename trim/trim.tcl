@@ -192,10 +192,13 @@ proc trim::main {} {
     # solution at the plate, and at 1e-6 this deck no longer converges
     exchange [list "set num_threads=1" "option temp=27" "option reltol=1e-4"]
 
-    # Search the three amplifiers at 27 C in lockstep
+    # Search the three amplifiers at 27 C in lockstep, each by the crossing of the line through its
+    # range's readings: on the trim sweeps of the CI run of 0b1b51f (18 sweeps at three corners,
+    # 41 offsets each from -7.5 to 7.5 mV) it took at most 4 operating points against bisection's
+    # 9, and landed on bisection's code in every case
     set names {p n l}
     puts "searching amplifiers [join $names {, }] in lockstep"
-    set found [search_lockstep [list trim::offsets_at $names] [llength $names]]
+    set found [search_lockstep [list trim::offsets_at $names] [llength $names] secant]
     set codes {}
     foreach name $names pair $found {
         dict set codes $name [lindex $pair 0]
