@@ -15,7 +15,8 @@
 
 .control
 save v(valid) v(code)
-tran 20n 168u 0 50n
+* The largest step is 200 ns, as in the field bench; at tt this read the same codes as 50 ns
+tran 20n 168u 0 200n
 
 * Read the codes at +40 mV and -40 mV of injection
 meas tran code_inj_pos find v(code) when v(valid)=0.9 rise=1

@@ -663,7 +663,9 @@ trim sweep operating points at ss_cold falling back to gmin stepping, and 11,535
   (92.19 us): ngspice backed up behind time that Icarus had already simulated. It is not used.
 - A largest step of 200 ns instead of 50 ns outside the comparator windows gave the field bench the
   same codes and figures at tt (248 and -255, dc_diff_mv within 0.1%) in 13% less time. The field
-  deck uses it. The inject deck and the channel trim keep 50 ns, since 200 ns was not confirmed there.
+  deck uses it. The inject deck then read the same codes at 200 ns as at 50 ns at tt (271 and -278,
+  137.25 LSB/fC; `signoff sim signoff/readout.toml inject --corner tt`, run of 26a6a45 with the step
+  changed) and uses it too, as do the channel trim's readings.
 - The whole-channel rows stand first in the lock, so field and inject start with the first trim
   run, and signoff/sense_amp.toml runs beside the channel's configuration.
 - The trim program's lockstep search takes each trim's next code at the crossing of the straight
