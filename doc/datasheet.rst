@@ -163,13 +163,13 @@ that the codes it finds leave both amplifiers within 150 uV (the model, from the
 schematics, with each reading a single conversion of a whole-channel transient (the transient has
 no noise) and the planted offsets applied as the field electrode's voltage during each amplifier's
 readings. Each reading is the fourth conversion after RST_N rises, with every comparator decision
-resolved by fine time steps, and takes about 75 minutes, so a whole run takes about six hours on
-seven cores. This version has not been run yet. The last run (revision 5583de1, second conversion
-after RST_N, decisions not resolved) landed 1.234 mV on P on code 55 and -2.345 mV on N on code 79,
-which by the trim sweep of the amplifier in reset leave 166 and -201 uV, one code from the DC
-program's 54 and 80 (32 and -68 uV). The amplifiers' outputs settle over about three conversions
-after the release, and the unresolved comparator moved single conversions near zero by up to
-3 codes. This is open (signoff/pending).
+resolved by fine time steps. Its run of 26a6a45 took 13 readings in 2 rounds, 111 minutes on seven
+cores, and landed 1.234 mV on P on code 52 and -2.345 mV on N on code 79, which by the trim sweep of
+the amplifier in reset leave -236 and -201 uV (schematic, tt), outside the 150 uV of offset_27c;
+codes 54 and 80 would leave 32 and -68 uV. At the same codes the channel reads each amplifier 110 to
+190 uV above its plate offset in reset, a shift between the SEL = 11 zero and the one-amplifier
+readings that is not traced. This is open (signoff/pending); the sign-off rows' trim codes come
+from the DC program above.
 
 Main curves
 -----------

@@ -577,6 +577,31 @@ It is not built: a reading would take about 85 minutes from the schematics besid
 other runs on eight cores, against 25 minutes now, so the whole program (27 readings in 5 rounds) would
 take about seven hours.
 
+Channel trim on the transistors: a shift between the zero and the readings
+--------------------------------------------------------------------------
+
+The third attempt on landing the channel trim on the transistors. The reader discards three
+conversions after RST_N and reads the fourth, every comparator decision is resolved by the
+channel's fine steps, the readings step at 200 ns at most, and the program asks for its readings in
+batches (the zero, the gain readings and both trims' end codes, then the three codes around each
+line's crossing), so the run took 13 readings in 2 rounds and 111 minutes on 7 cores (`make
+trim-channel-ngspice`, tt, schematics, run of 26a6a45). The zero read 0 codes and the gain 145.75
+codes per fC (91.25 uV a code). P read 1, -1 and -2 codes at trim codes 52, 53 and 54 and landed on
+52; N read 2, 1 and -1 at 78, 79 and 80 and landed on 79. The trim sweep of the same amplifier in
+reset (`signoff sim signoff/readout.toml trimsweep --corner tt --schematic --samples 0`) leaves
+-236 and -201 uV there, where codes 54 and 80 leave 32 and -68 uV: the limit of 150 uV is missed by
+86 and 51 uV.
+
+At each code read, the channel puts the amplifier's offset 110 to 190 uV above the plate offset in
+reset (P: 145, 193 and 150 uV at codes 52 to 54; N: 153, 110 and 159 uV at 78 to 80), with the same
+sign for both amplifiers, whose readings enter the program with the same sign. A single conversion
+quantises to 91 uV, so some 50 uV of this is the quantisation, but not all of it: a reading with one
+amplifier released sits about two codes below the zero read with SEL = 11, beyond the amplifier's
+offset. Candidates are a DC level at the released amplifier's output that the demodulator's chop
+does not cancel, and charge that the release leaves; neither is traced, since each diagnostic is a
+whole-channel transient of about 55 minutes. Not fixed, and with three recorded attempts the row
+stays in signoff/pending with its best figure.
+
 Held output moving as the sample ended
 --------------------------------------
 

@@ -223,7 +223,9 @@ closed channel, its benches and its CI run.
      - costs margin
      - The field bench also steps from -FS to +FS and holds out_min_mv, and an overload case shows
        the code clipping and recovering.
-     - not built, listed in signoff/pending
+     - not built into the field bench, listed in signoff/pending; one run of the field deck from
+       -12.8 to +12.8 kV/m at tt read -506 and 498 codes with out_min_mv 202.35 (signoff sim
+       signoff/readout.toml field --corner tt --at field=-12800, run of 0a9fa5e)
    * - R30
      - The start-up bench starts the sense amplifiers alone, so the demodulator's and the ADC's own
        start-up from a supply ramp is not simulated.

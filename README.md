@@ -73,13 +73,14 @@ b8655b1, with 20 ns comparator windows). Before the decisions were resolved, a r
 The tester's trim through the channel, on the model at typical with its noise on, lands planted
 offsets of 1.234, -2.345, -3.1 and 0.77 mV within 60 uV (`tests/trim_channel_test.tcl`, run by
 `make test`). On the transistors (`make trim-channel-ngspice`: `signoff sim trim/channel.toml
-trim_channel --corner tt --schematic`), the reader now discards three conversions after RST_N and
-resolves every comparator decision, so that a reading is a 301 us transient of about 75 minutes and
-the whole program about six hours on seven cores. That version has not been run. The last run
-(revision 5583de1, one discarded conversion, decisions not resolved, 117 minutes on 7 cores) landed
-the 1.234 mV planted on P on code 55 and the -2.345 mV planted on N on code 79, which by the trim
-sweep of the amplifier in reset leave 166 and -201 uV, where codes 54 and 80 would leave 32 and
--68 uV. That case is open in `signoff/pending`.
+trim_channel --corner tt --schematic`, run of 26a6a45), with three conversions discarded after
+RST_N, every comparator decision resolved and the readings in batches, the program took 13 readings
+in 2 rounds, 111 minutes on 7 cores. It landed the 1.234 mV planted on P on code 52 and the
+-2.345 mV planted on N on code 79, which by the trim sweep of the amplifier in reset leave -236 and
+-201 uV, against 150 uV; codes 54 and 80 would leave 32 and -68 uV. At the same codes the channel
+reads each amplifier 110 to 190 uV above its plate offset in reset, a shift between the SEL = 11
+zero and the one-amplifier readings whose cause is not traced. After three recorded attempts (the
+first, run of 5583de1, left 166 and -201 uV) the case stays open in `signoff/pending`.
 
 The four planted faults of the channel's configuration were caught in the CI run (wide_reset_switch
 by dcpath_corner, lost_slot and chop_with_sample by logic_bench, short_msb by model_inl), and the
