@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/readout.toml
 CONFIGS  := signoff/readout.toml signoff/sense_amp.toml
 
-.PHONY: all build netlists rtl layout test sim flow logic check signoff pending minutes crossings picture datasheet trim-channel trim-channel-ngspice clean
+.PHONY: all build netlists rtl layout test sim flow logic check signoff pending minutes crossings picture datasheet trim-channel trim-channel-ngspice field-range channel-start clean
 
 all: build
 
@@ -52,6 +52,16 @@ test: build
 # Convert +6.4 and -6.4 kV/m on the whole channel at typical
 sim: build
 	signoff sim $(CONFIG) field --corner tt
+
+# Whole-channel cases outside CI (benches/channel_cases.toml), seven at once, each a transient of
+# 168 to 311 us on the extracted core: the field from -12.8 to +12.8 kV/m and the overload both
+# ways (R29), and the whole channel from a supply ramp (R30), at three corners; each prints its
+# table to build/cases/SET/summary.txt
+field-range: build
+	tclsh tools/cases.tcl field-range
+
+channel-start: build
+	tclsh tools/cases.tcl channel-start
 
 # Run the controller through the stock OpenROAD flow and print its slack and violations
 flow:

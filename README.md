@@ -133,7 +133,7 @@ that every failing item is listed in `signoff/pending`.
 |---|---|
 | `make sim` | builds the netlists, the layout and the controller, then converts +6.4 and -6.4 kV/m on the whole channel at typical and prints both codes |
 | `make layout` | draws the sense amplifier's leaves (tia, trim_dac, inject) and the bias block in Magic into `build/layout` |
-| `make test` | builds everything and runs `tests/run.tcl`: the code decoder, the trim program and its channel mode (on a stand-in channel and on the model with planted offsets), and the figures of the bench decks, whose own control blocks are run on stand-in circuits from `tests/cases` with known answers |
+| `make test` | builds everything and runs `tests/run.tcl`: the code decoder, the whole-channel cases' reading and judgement, the trim program and its channel mode (on a stand-in channel and on the model with planted offsets), and the figures of the bench decks, whose own control blocks are run on stand-in circuits from `tests/cases` with known answers |
 | `make check` | builds everything, runs the project's tests, runs `signoff run` on `signoff/readout.toml` on 7 cores with `signoff/sense_amp.toml` beside it on one (for memory), then prints each bench's minutes and `signoff/pending` |
 | `make minutes` | prints each bench's runs, longest run and core-minutes from the last sign-off of both configurations (`tools/minutes.tcl`) |
 | `make crossings` | runs each block's shortest bench and the trim sweep at the crossings outside CI and writes `doc/crossings.rst` (about half an hour on 2 cores) |
@@ -141,6 +141,8 @@ that every failing item is listed in `signoff/pending`.
 | `make logic` | runs the controller and the model through the logic bench in Icarus and prints its failures and unknown outputs after reset |
 | `make trim-channel` | runs the tester's trim through the channel (SEL, zero at SEL = 11, gain from injection, RST_N after every code, 256 conversions a reading) on the real-number model at typical with its noise on, with 1.234 mV and -2.345 mV planted on the two amplifiers (about half a minute) |
 | `make trim-channel-ngspice` | runs the same trim program on the transistors in ngspice at typical from the schematics (`trim/channel.toml`), each reading a whole-channel transient of three discarded conversions and a fourth that is read, with resolved comparator decisions, the planted offsets applied as the field electrode's voltage during each amplifier's readings; up to seven readings at once: the zero, the two gain readings and both trims' end codes, then the three codes around each line's crossing, and more rounds only where a trim bows (about 75 minutes a round); finished readings are kept by their deck in `build/trim_channel_cache` |
+| `make field-range` | runs the whole channel outside CI (`benches/channel_cases.toml`, `tools/cases.tcl`, seven at once, extracted leaves): the field bench stepping from -12.8 to +12.8 kV/m and the overload bench (-6.4 kV/m, then +25.6 kV/m beyond full scale, then -6.4 again) at three corners, with the other sign at tt, and prints each case's figures and judgement into `build/cases/field-range/summary.txt` |
+| `make channel-start` | starts the whole channel from a supply ramp at three corners and converts a constant field six times (`benches/channel_start.spice`), and prints the codes, the first settled conversion and the sense nodes' settling against half an LSB at a plate into `build/cases/channel-start/summary.txt` |
 | `make datasheet` | writes the datasheet's table from the last sign-off run's values |
 | `make flow` | runs the controller through the kit's stock OpenROAD flow in `build/flow` (about 2 minutes on 2 cores) and prints its worst setup slack at the slow corner, its worst hold slack and its routing and antenna violations |
 
