@@ -702,6 +702,17 @@ trim sweep operating points at ss_cold falling back to gmin stepping, and 11,535
   to the printed digit as that CI run, with 4 operating points of search instead of 9; a run took
   1.5 to 2.2 minutes beside eight other simulations (`signoff sim signoff/readout.toml trim`,
   extracted leaves).
+- The clean-clone CI run of 6043e8f failed: its field and inject runs at tt reached the bench's
+  90-minute time-out, and those at ss_cold and ff_hot ended after 84 to 89 minutes. For its first
+  hour three whole-channel runs of `make channel-start` ran beside it at the lowest priority of
+  their own session group, where the CI's field runs had about two thirds of a processor each
+  for the first 36 minutes; the unfinished field run at tt had used 71 processor-minutes. The
+  three runs were suspended after an hour, and the CI run was stopped once its field run at tt
+  had timed out. Cause: extra whole-channel runs beside CI. Fix: nothing runs beside the field
+  and inject runs of a CI run. The next run, of 549d9a7, with nothing beside those runs (three
+  runs of `make field-range` shared only its last 20 minutes), took 5766 s, and both
+  configurations ended SIGNOFF PASS; its field and inject runs took 63 to 68 minutes, against 44
+  to 47 in the CI run of 0b1b51f with the same field deck and circuits, a difference not traced.
 
 Field run stopped at ss_cold
 ----------------------------

@@ -203,7 +203,8 @@ closed channel, its benches and its CI run.
      - Every bench that converts includes fine steps over each comparator evaluation, generated
        by tools/comparator_steps.tcl. The circuit is unchanged.
      - adc bench at three corners with two mismatch samples each (wrong_decisions,
-       nonmonotone_steps and windows_missed all 0), field and inject re-read (CI run of 0b1b51f);
+       nonmonotone_steps and windows_missed all 0), field and inject re-read (CI runs of 0b1b51f
+       and 549d9a7);
        +-50 and +-200 V/m at tt (README, "Results")
    * - R27
      - The trim DAC's standing current flows in the first-stage sinks, so the loads no longer
@@ -216,29 +217,34 @@ closed channel, its benches and its CI run.
        delays kept the held output still while the top plates opened.
      - costs margin
      - DUMP and CHOP move one CLK after SAMPLE falls, inside the guard.
-     - logic bench (order check) and planted fault chop_with_sample (CI run of 0b1b51f)
+     - logic bench (order check) and planted fault chop_with_sample (CI runs of 0b1b51f and
+       549d9a7)
    * - R29
      - A field step from -FS to +FS lowers each amplifier's output by about 89 mV, to about 0.19 V
        with the modulation, so the second stage has no margin at full scale.
      - costs margin
      - The field bench also steps from -FS to +FS and holds out_min_mv, and an overload case shows
        the code clipping and recovering.
-     - not built into the field bench, listed in signoff/pending; one run of the field deck from
-       -12.8 to +12.8 kV/m at tt read -506 and 498 codes with out_min_mv 202.35 (signoff sim
-       signoff/readout.toml field --corner tt --at field=-12800, run of 0a9fa5e)
+     - not in the CI field bench, listed in signoff/pending; built outside CI as `make
+       field-range` (the field deck from -12.8 to +12.8 kV/m and benches/overload.spice at three
+       corners), of which one run has been made: the step at tt read -506 and 498 codes with
+       out_min_mv 202.35, under the tia's 250 mV design point (signoff sim signoff/readout.toml
+       field --corner tt --at field=-12800, run of 0a9fa5e); the headroom is not repaired
    * - R30
      - The start-up bench starts the sense amplifiers alone, so the demodulator's and the ADC's own
        start-up from a supply ramp is not simulated.
      - costs margin
      - Start the whole channel from a supply ramp at every corner and settle to a fraction of an
        LSB.
-     - not built, listed in signoff/pending
+     - built outside CI as `make channel-start` (benches/channel_start.spice at three corners), not
+       yet run to its end; listed in signoff/pending
    * - R31
      - CI took 6710 to 7624 s on 8 cores against the 7200 s landing limit, most of it in the trim
        command bench (401 core-minutes) and the two whole-channel transients.
      - blocks
-     - The trim program searches the three amplifiers in lockstep, the trim sweep is one DC sweep,
-       the whole-channel rows start first, and signoff/sense_amp.toml runs beside the channel's
-       configuration. Nothing is eased.
-     - README table of runs, minutes and core-minutes from the CI run of 0b1b51f (5925 s, not
-       yet the 30-minute aim)
+     - The trim program searches the three amplifiers in lockstep, each next code at the crossing
+       of the line through its range's readings, the trim sweep is one DC sweep, the inject deck
+       steps at 200 ns at most outside the comparator windows, the whole-channel rows start first,
+       and signoff/sense_amp.toml runs beside the channel's configuration. Nothing is eased.
+     - README table of runs, minutes and core-minutes from the CI run of 549d9a7 (5766 s, 649
+       core-minutes, not yet the 30-minute aim; listed in signoff/pending)

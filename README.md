@@ -26,7 +26,7 @@ input voltage over temperature and process.
 The channel's rows are judged by `signoff run signoff/readout.toml`, which simulates the tia, the
 trim DAC, inject and the bias block from their extracted layouts (capacitance only) and the
 demodulator and ADC from their schematics. The figures below come from the clean-clone CI run of
-revision 0b1b51f (`bash .ci/run`, both configurations), except the rows that name another run. In
+revision 549d9a7 (`bash .ci/run`, both configurations), except the rows that name another run. In
 that run every conversion's comparator decisions were resolved by fine time steps, and every deck
 ran at its corner's own supply (1.7 V at ss_cold, 1.9 V at ff_hot). E marks every drawn leaf
 extracted, S schematics, M the real-number model (its parameters from block runs at the corner).
@@ -82,41 +82,53 @@ reads each amplifier 110 to 190 uV above its plate offset in reset, a shift betw
 zero and the one-amplifier readings whose cause is not traced. After three recorded attempts (the
 first, run of 5583de1, left 166 and -201 uV) the case stays open in `signoff/pending`.
 
+The review's whole-channel cases R29 (the field from -12.8 to +12.8 kV/m, and an overload beyond
+full scale and back) and R30 (the whole channel from a supply ramp) are built as runs outside CI,
+`make field-range` and `make channel-start`, and have not been run at every corner: the one run
+made, the full-scale step at tt, read -506 and 498 codes with the lowest amplifier output at
+202.35 mV, under the tia's 250 mV design point (`signoff sim signoff/readout.toml field --corner tt
+--at field=-12800`, run of 0a9fa5e). R27 (the trim DAC's standing current) is not built. All three
+stay in `signoff/pending`.
+
 The four planted faults of the channel's configuration were caught in the CI run (wide_reset_switch
 by dcpath_corner, lost_slot and chop_with_sample by logic_bench, short_msb by model_inl), and the
 layout fault of signoff/sense_amp.toml by its LVS. Both configurations ended SIGNOFF PASS.
 
 ### Run time
 
-The CI run of revision 0b1b51f took 5925 s (99 minutes) on 8 cores, against the 30-minute aim:
-the channel's configuration on 7 cores, with signoff/sense_amp.toml beside it on one. Its rows took
-5205 s and its faults 558 s after them. The table is `make minutes` on that run's folders: each
-bench's runs, its longest run and its core-minutes (the sum of its runs' minutes, with 7 or 8
-runs sharing the machine). On 2 cores the same work would take up to about five hours.
+The CI run of revision 549d9a7 took 5766 s (96 minutes) on 8 cores, against the 30-minute aim:
+the channel's configuration on 7 cores, with signoff/sense_amp.toml beside it on one. The table is
+`make minutes` on that run's folders: each bench's runs, its longest run and its core-minutes (the
+sum of its runs' minutes, with 7 or 8 runs sharing the machine). In its last 20 minutes (the adc
+bench, the trim sweeps, the model and the faults) three whole-channel runs of `make field-range`
+shared the machine at the lowest priority. On 2 cores the same work would take up to about five
+and a half hours.
 
 | configuration | bench | runs | longest run, minutes | core-minutes |
 |---|---|---|---|---|
-| readout | trim | 39 | 8.4 | 157.3 |
-| readout | inject | 3 | 46.9 | 137.2 |
-| readout | field | 3 | 44.2 | 129.0 |
-| readout | adc | 6 | 11.7 | 68.2 |
-| readout | trimsweep | 18 | 7.9 | 59.9 |
-| readout | model | 11 | 3.3 | 19.3 |
-| readout | demodoff | 18 | 0.5 | 7.0 |
-| readout | startup | 3 | 4.4 | 6.7 |
-| readout | flow | 1 | 2.1 | 2.1 |
-| readout | loop | 3 | 0.4 | 1.0 |
-| readout | noise | 3 | 0.3 | 0.5 |
-| readout | dcpath | 3 | 0.1 | 0.3 |
+| readout | inject | 3 | 67.6 | 194.9 |
+| readout | field | 3 | 66.3 | 193.9 |
+| readout | trim | 39 | 12.0 | 103.0 |
+| readout | trimsweep | 18 | 6.2 | 45.8 |
+| readout | adc | 6 | 7.0 | 41.6 |
+| readout | model | 11 | 2.3 | 12.7 |
+| readout | startup | 3 | 3.1 | 5.2 |
+| readout | demodoff | 18 | 0.2 | 3.7 |
+| readout | flow | 1 | 1.4 | 1.4 |
+| readout | loop | 3 | 0.3 | 0.6 |
+| readout | noise | 3 | 0.2 | 0.3 |
+| readout | dcpath | 3 | 0.1 | 0.2 |
 | readout | intloop | 3 | 0.0 | 0.1 |
 | readout | logic | 1 | 0.0 | 0.0 |
-| sense_amp | trimsweep | 3 | 7.8 | 16.1 |
-| all | | | | 604.6 |
+| sense_amp | trimsweep | 3 | 22.2 | 45.4 |
+| all | | | | 649.0 |
 
-The field and inject runs start first and hold six of the seven slots for about 47 minutes, so
-the 39 trim runs shared one slot until then. The trim command bench took 401 core-minutes in the
-CI before the trim search ran the three amplifiers in lockstep. The whole-channel transients grew
-with the fine comparator steps, and the design notes ("CI time") give what was tried on them.
+The field and inject runs start first and hold six of the seven slots for 63 to 68 minutes, and
+set the run's length. Their longest runs took 44 and 47 minutes in the CI run of 0b1b51f (5925 s),
+with the field deck and the circuits unchanged since; the cause of the difference was not traced.
+That run's trim command bench took 157 core-minutes against 103 here with the lockstep search by the
+line's crossing. The trim command bench took 401 core-minutes before the lockstep search. The
+design notes ("CI time") give what was tried on the whole-channel transients.
 
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`, the failures met
 on the way, with their causes and fixes, in `doc/design_notes.rst`, and the user guide is
