@@ -602,6 +602,31 @@ does not cancel, and charge that the release leaves; neither is traced, since ea
 whole-channel transient of about 55 minutes. Not fixed, and with three recorded attempts the row
 stays in signoff/pending with its best figure.
 
+Full-scale field step under the second stage's headroom
+-------------------------------------------------------
+
+The review's R29 case, run outside CI by `make field-range` (benches/channel_cases.toml, extracted
+leaves): the field bench from -12.8 to +12.8 kV/m read out_min_mv 202.35 at tt (codes -506 and
+498, run of 0a9fa5e), 212.58 at ss_cold (-441 and 434) and 191.05 at ff_hot (runs of 549d9a7),
+against 311 to 320 for the +-6.4 kV/m step of the CI field bench. Cause: a positive field step
+lowers each amplifier's output by C0/Cf times the field's voltage step, and the pseudo-resistor
+holds that shift for seconds, so the modulation swings about a lower level; the tia was designed
+to keep its second stage saturated down to 0.25 V. At ff_hot both codes clip, since that corner's
+gain is 12.9 % high and 12.8 kV/m lies beyond its range, so its gain error there measures nothing;
+the cases' judgement now also checks that the step's codes lie inside the range. The overload
+bench (-6.4, then +25.6, then -6.4 kV/m) clipped at 511 and read the same code before and after at
+every corner (-254, -223 and -293 at tt, ss_cold and ff_hot), with the output down to 158.66,
+175.10 and 143.43 mV during the overload, so the channel recovers within the next conversion
+(run of 549d9a7 at tt; `signoff sim benches/channel_cases.toml overload --corner ss_cold`, and
+ff_hot, runs of 6725951, whose decks are the same). The overload with the other sign is not run. Not fixed: the repair moves the tia's output level or its
+second stage's headroom, and every extracted row must then be read again.
+
+Two faults of the cases' own script were met on these runs: it judged the overload's distance from
+the range's end, 5.7e-14 codes from the decoder's weighted sum, as not zero, and it took signoff
+sim's error exit for a failed run where the field_tt row (at most 5 %) was judged at ss_cold. It
+now takes a distance under half a code as clipped, and reads a run whose only error is a missed
+row, printing that row; tests of both were added.
+
 Held output moving as the sample ended
 --------------------------------------
 

@@ -225,11 +225,11 @@ closed channel, its benches and its CI run.
      - costs margin
      - The field bench also steps from -FS to +FS and holds out_min_mv, and an overload case shows
        the code clipping and recovering.
-     - not in the CI field bench, listed in signoff/pending; built outside CI as `make
-       field-range` (the field deck from -12.8 to +12.8 kV/m and benches/overload.spice at three
-       corners), of which one run has been made: the step at tt read -506 and 498 codes with
-       out_min_mv 202.35, under the tia's 250 mV design point (signoff sim signoff/readout.toml
-       field --corner tt --at field=-12800, run of 0a9fa5e); the headroom is not repaired
+     - not met, listed in signoff/pending; built outside CI as `make field-range` (the field deck
+       from -12.8 to +12.8 kV/m and benches/overload.spice). The step read out_min_mv 202.35 at
+       tt (run of 0a9fa5e), 212.58 at ss_cold and 191.05 at ff_hot (runs of 549d9a7), under the
+       tia's 250 mV design point; the overload clipped at 511 and read the same code before and
+       after it at every corner (runs of 549d9a7 and 6725951). The headroom is not repaired.
    * - R30
      - The start-up bench starts the sense amplifiers alone, so the demodulator's and the ADC's own
        start-up from a supply ramp is not simulated.

@@ -40,9 +40,14 @@ proc flags {bench corner figures} {
 }
 
 puts "cases: judgements on either side"
-expect "step at tt within 5 % and at 250 mV" { flags field tt {gain_err_pct 4.9 out_min_mv 250} } {1 1}
-expect "step at tt past 5 %, out at 202 mV" { flags field tt {gain_err_pct 5.1 out_min_mv 202.35} } {0 0}
-expect "step at ss_cold holds 20 %" { flags field ss_cold {gain_err_pct 10 out_min_mv 260} } {1 1}
+expect "step at tt within 5 % and at 250 mV" { flags field tt {code_pos -506 code_neg 498 gain_err_pct 4.9 out_min_mv 250} } {1 1 1}
+expect "step at tt past 5 %, out at 202 mV" { flags field tt {code_pos -506 code_neg 498 gain_err_pct 5.1 out_min_mv 202.35} } {1 0 0}
+expect "step at ss_cold holds 20 %" { flags field ss_cold {code_pos -441 code_neg 434 gain_err_pct 10 out_min_mv 260} } {1 1 1}
+expect "step clipped at the low end" { flags field ff_hot {code_pos -512 code_neg 498 gain_err_pct 1 out_min_mv 260} } {0 1 1}
+expect "step clipped at the high end" { flags field ff_hot {code_pos -506 code_neg 511 gain_err_pct 1 out_min_mv 260} } {0 1 1}
+expect "overload 6e-14 codes from its end is clipped" { flags overload tt {clip_codes 5.6843e-14 back_err_codes 0} } {1 1}
+expect "missed rows are read" { cases::missed_rows [log_of rows "field ss_cold: gain_err_pct=14.5\nrow field_tt, missed on the schematic: 14.5 % (at most 5)\nrow idd, met: 0.4 mA"] } {{row field_tt, missed on the schematic: 14.5 % (at most 5)}}
+expect "no missed row in a crashed run" { llength [cases::missed_rows [log_of crash "Traceback: error"]] } 0
 expect "overload clipped and back by one code" { flags overload tt {clip_codes 0 back_err_codes -1} } {1 1}
 expect "overload short of its end, back by two codes" { flags overload tt {clip_codes 3 back_err_codes 2} } {0 0}
 expect "overload back by minus two codes" { flags overload tt {clip_codes 0 back_err_codes -2} } {1 0}

@@ -40,6 +40,15 @@ proc cases::judge {bench corner figures} {
         field {
             # The field rows' limits, applied to the full-scale step, and the tia's design point:
             # its second stage stays saturated with OUT down to 0.25 V
+            # A code at an end of the range is clipped, and its gain error measures nothing
+            set ends 0
+            foreach key {code_pos code_neg} {
+                set code [dict get $figures $key]
+                if {$code <= -512 || $code >= 511} {
+                    incr ends
+                }
+            }
+            lappend out [list "both codes inside the range (clipped: $ends)" [expr {$ends == 0}]]
             set limit [expr {$corner eq "tt" ? 5.0 : 20.0}]
             set error [dict get $figures gain_err_pct]
             lappend out [list "gain error $error % <= $limit %" [expr {$error <= $limit}]]
@@ -48,7 +57,8 @@ proc cases::judge {bench corner figures} {
         }
         overload {
             set clip [dict get $figures clip_codes]
-            lappend out [list "overload clips at its end ($clip codes from it)" [expr {$clip == 0}]]
+            # The decoder's weighted sum leaves a code some 1e-13 off its whole number
+            lappend out [list "overload clips at its end ($clip codes from it)" [expr {abs($clip) < 0.5}]]
             set back [dict get $figures back_err_codes]
             lappend out [list "return within 1 code of the first conversion ($back)" [expr {abs($back) <= 1}]]
         }
@@ -67,6 +77,20 @@ proc cases::judge {bench corner figures} {
         }
     }
     return $out
+}
+
+# Return the lines in which signoff sim reports a row missed
+proc cases::missed_rows {log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^row [A-Za-z_0-9]+, missed} $line]} {
+            lappend rows $line
+        }
+    }
+    return $rows
 }
 
 # Read the figures that signoff sim printed for the bench at the corner: "BENCH CORNER...: k=v, k=v"
@@ -166,7 +190,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach case $cases {
         lassign $case name bench corner at
         set log [file join $folder $name.log]
-        if {[dict get $cases::status $name] != 0} {
+        # signoff sim also ends with an error where a row of the bench is missed at the corner;
+        # such a run is read, and any other failure is a failed run
+        set rows [cases::missed_rows $log]
+        if {[dict get $cases::status $name] != 0 && [llength $rows] == 0} {
             lappend table "$name: the run failed (see $log)"
             incr failed
             continue
@@ -184,6 +211,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             append line " $key=$value"
         }
         lappend table $line
+        foreach row $rows {
+            lappend table "    signoff sim: $row"
+        }
         foreach item $judgement {
             lassign $item text met
             lappend table "    [expr {$met ? "met" : "missed"}]: $text"

@@ -84,11 +84,17 @@ first, run of 5583de1, left 166 and -201 uV) the case stays open in `signoff/pen
 
 The review's whole-channel cases R29 (the field from -12.8 to +12.8 kV/m, and an overload beyond
 full scale and back) and R30 (the whole channel from a supply ramp) are built as runs outside CI,
-`make field-range` and `make channel-start`, and have not been run at every corner: the one run
-made, the full-scale step at tt, read -506 and 498 codes with the lowest amplifier output at
-202.35 mV, under the tia's 250 mV design point (`signoff sim signoff/readout.toml field --corner tt
---at field=-12800`, run of 0a9fa5e). R27 (the trim DAC's standing current) is not built. All three
-stay in `signoff/pending`.
+`make field-range` and `make channel-start` (extracted leaves). The full-scale step took the lowest
+amplifier output to 202.35 mV at tt (codes -506 and 498; `signoff sim signoff/readout.toml field
+--corner tt --at field=-12800`, run of 0a9fa5e), 212.58 mV at ss_cold (-441 and 434) and 191.05 mV
+at ff_hot, where both codes clip at -512 and 511 because that corner's gain is 12.9 % high (runs
+of 549d9a7): under the tia's 250 mV design point at every corner, so R29's headroom is not met.
+The overload (-6.4, then +25.6, then -6.4 kV/m) clipped at 511 and read the same code before and
+after it at every corner (-254 at tt, -223 at ss_cold, -293 at ff_hot), with the output down to
+158.66, 175.10 and 143.43 mV while it lasted (run of 549d9a7 at tt, of 6725951 with the same
+decks at ss_cold and ff_hot); the other sign is not run. The
+channel's start from a supply ramp has not been run to its end, and R27 (the trim DAC's standing
+current) is not built. All three stay in `signoff/pending`.
 
 The four planted faults of the channel's configuration were caught in the CI run (wide_reset_switch
 by dcpath_corner, lost_slot and chop_with_sample by logic_bench, short_msb by model_inl), and the
