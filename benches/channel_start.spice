@@ -102,7 +102,13 @@ echo "code5 = $&code5"
 echo "code6 = $&code6"
 
 * The first conversion from which every code is within one code of the last
-compose codes values $&code1 $&code2 $&code3 $&code4 $&code5
+* (compose would read negative codes such as "-3 -2" as one difference)
+let codes = vector(5)
+let codes[0] = code1
+let codes[1] = code2
+let codes[2] = code3
+let codes[3] = code4
+let codes[4] = code5
 let settled = 6
 let k = 4
 while k >= 0

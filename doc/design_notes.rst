@@ -627,6 +627,14 @@ sim's error exit for a failed run where the field_tt row (at most 5 %) was judge
 now takes a distance under half a code as clipped, and reads a run whose only error is a missed
 row, printing that row; tests of both were added.
 
+The control blocks of benches/overload.spice and benches/channel_start.spice were then run on
+stand-in circuits (tests/cases/channel_codes.spice with a third VALID, and
+tests/cases/channel_start_standin.spice), as the other benches' are. Codes of -3 and -2 left
+channel_start's settled conversion unread: ngspice's compose took the values "-3 -2" as one
+difference and made a scalar, so any start whose codes were negative would have failed. The deck
+now fills the codes' vector by index. The three stopped runs of `make channel-start` had the old
+deck; the overload runs above did not use compose for their codes.
+
 Held output moving as the sample ended
 --------------------------------------
 

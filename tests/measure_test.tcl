@@ -293,6 +293,38 @@ set run [attempt demodoff {demod_hold.spice} {plate_track 4m plate_held 0.7m pla
 expect "0.7 mV held reads 0.597 LSB" { figure $run offset_lsb } 0.597333 1e-5
 set run [attempt demodoff {demod_hold.spice} {plate_track -5m plate_held -0.3m plate_second 3m}]
 expect "-0.3 mV held reads 0.256 LSB" { figure $run offset_lsb } 0.256 1e-5
+puts "overload: clip and return from three codes"
+set run [attempt overload {channel_codes.spice} {code_first -254 code_second 511 code_third -253}]
+expect "511 is at the positive end" { figure $run clip_codes } 0 1e-6
+expect "-254 then -253 returns 1 code high" { figure $run back_err_codes } 1 1e-6
+set run [attempt overload {channel_codes.spice} {code_first -253 code_second 505 code_third -256}]
+expect "505 is 6 codes short of the end" { figure $run clip_codes } 6 1e-6
+expect "-253 then -256 returns 3 codes low" { figure $run back_err_codes } -3 1e-6
+set run [attempt overload {channel_codes.spice} {field_over -25600 code_first 254 code_second -512 code_third 254}]
+expect "a negative overload at -512 is at its end" { figure $run clip_codes } 0 1e-6
+set run [attempt overload {channel_codes.spice} {field_over -25600 code_first 254 code_second 511 code_third 254}]
+expect "a negative overload read at 511 is 1023 codes from its end" { figure $run clip_codes } 1023 1e-6
+expect "the stand-in outputs reach down to 590 mV" { figure $run out_min_mv } 590 0.01
+expect_error "two VALID pulses fail" {
+    figure [measure overload {channel_codes.spice} {valid_third_level 0}] back_err_codes
+}
+
+puts "channel_start: settled conversion and plate settling"
+set start {channel_start_standin.spice}
+set run [attempt channel_start $start]
+expect "codes 0 5 9 10 10 9 settle at the third" { figure $run settled_conversion } 3 1e-6
+expect "a 20 us decay is within 25 uV at the second DEMOD rise, 79.95 us after the release" { figure $run plate_settle_us } 79.948 0.01
+expect "the plates hold still over the last period" { figure $run plate_move_uv } 0 0.01
+set run [attempt channel_start $start {c1 -3 c2 -2 c3 -2 c4 -2 c5 -2 c6 -2}]
+expect "codes within 1 of the last from the first settle at the first" { figure $run settled_conversion } 1 1e-6
+set run [attempt channel_start $start {taun 30u}]
+expect "N slower than P: the third rise, 146.61 us" { figure $run plate_settle_us } 146.615 0.01
+set run [attempt channel_start $start {taup 30u}]
+expect "P slower than N: the third rise, 146.61 us" { figure $run plate_settle_us } 146.615 0.01
+expect_error "five VALID pulses fail" {
+    figure [measure channel_start $start {five_valid 1}] settled_conversion
+}
+
 expect_error "switch that never opens fails" {
     figure [measure demodoff {demod_hold.spice} {buffer_low 1.8}] offset_lsb
 }
