@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/readout.toml
 CONFIGS  := signoff/readout.toml signoff/sense_amp.toml
 
-.PHONY: all build netlists rtl layout test sim flow logic check signoff pending minutes crossings picture datasheet trim-channel trim-channel-ngspice field-range channel-start clean
+.PHONY: all build netlists rtl layout test sim flow logic check signoff pending minutes crossings picture datasheet trim-channel trim-channel-ngspice field-range channel-start sysoffset clean
 
 all: build
 
@@ -62,6 +62,11 @@ field-range: build
 
 channel-start: build
 	tclsh tools/cases.tcl channel-start
+
+# The sense amplifier's systematic offset at the middle codes, at each corner over temperature
+sysoffset: build
+	signoff sim benches/channel_cases.toml sysoffset --corner tt,ss_cold,ff_hot --at temp=-40,27,85 \
+	  --out build/cases/sysoffset
 
 # Run the controller through the stock OpenROAD flow and print its slack and violations
 flow:

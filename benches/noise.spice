@@ -16,9 +16,12 @@ cload out 0 300f
 .control
 set num_threads=1
 
-* tail headroom of the input pair at the middle code
+* tail headroom of the input pair at the middle code, and the first stage's load nodes: the
+* second stage is sized to the loads' current density, so TRIMB - TRIMA shows how far the trim
+* DAC's standing current leaves the loads off that density (R27)
 op
 let tail_vsd_mv = 1e3 * (v(vdd) - v(xdut.xcore.xtia.tail))
+let trim_diff_mv = 1e3 * (v(xdut.xcore.trimb) - v(xdut.xcore.trima))
 let vout = v(out)
 echo "progress: out at $&vout V, tail at $&tail_vsd_mv mV below the supply"
 setplot const
@@ -55,5 +58,6 @@ setplot const
 let en_nv = vecmax(en)
 echo "en_nv = $&en_nv"
 echo "tail_vsd_mv = $&op1.tail_vsd_mv"
+echo "trim_diff_mv = $&op1.trim_diff_mv"
 .endc
 .end

@@ -767,3 +767,32 @@ ngspice refuses to index the single values that an operating point gives, so eve
 failed at its first reading. The fake ngspice of the trim tests ignored `let` lines, so the tests
 still passed. The program reads `v(sens) - v(vcm)` directly again, and a test of a reading left at
 27 C was added in place of the temperature walk's test.
+
+Trim DAC's standing current in the first-stage sinks (R27)
+----------------------------------------------------------
+
+The trim DAC's 127 units always sink from TRIMA or TRIMB, so with the sinks at 21 units a side
+the first-stage loads carried 1.30 uA a unit at tt against the second stage's 2.50, TRIMB - TRIMA
+stood 43 to 60 mV apart at code 64, and the amplifier's own offset at the middle codes (the mean of
+the plate offsets at codes 64 and 63 in reset, which takes out the half step) was 64.9 to 91.7 uV
+over -40, 27 and 85 C at the three corners, against the plan's 50 uV (benches/sysoffset.spice on
+the tree of 9d9db7a, extracted leaves). Fix: the sinks drop to 20 units a side, the middle units of
+their second and fourth rows now dummies, so the trim DAC's standing current takes the place of
+the unit removed and the loads carry 5.1 to 6.9 uA at the three corners (schematic operating
+points, against 7.5 at the second stage's density). The own offset is now 18.0 to 31.8 uV, within
+9.1 uV of its 27 C value at each corner, and TRIMB - TRIMA 8.8 to 25.5 mV (`make sysoffset`,
+extracted leaves). Nineteen units a side (schematics, each corner at its own temperature) read
+TRIMB - TRIMA of -18 to 1 mV but own offsets of -37 to 1 uV, a spread of 38 uV against 14 for
+twenty, so twenty was kept.
+
+The loads' higher current raised the reset follower's crossover at ss_cold from 9.1 to 10.4 MHz
+and its margin fell from 48.3 to 44.8 degrees with every drawn leaf extracted (`signoff sim
+signoff/readout.toml loop --corner ss_cold`), under the 45 degrees of the plan. A shorter zero
+resistor is no lever: at 6 um (schematics) ss_cold read 73.6 degrees but ff_hot 30.0. The reset
+Miller capacitor at 12 units instead of 10, one more column in the drawing (DRC and LVS of
+`signoff run signoff/sense_amp.toml --only drc,lvs` pass; the tia grows to 0.132 mm2), reads 65.3,
+45.3 and 63.1 degrees at tt, ss_cold and ff_hot, extracted; the sense loop reads 88.6 to 93.0 as
+before. The input noise rose by 0.7 nV/rtHz with the loads' flicker, to 21.4, 18.7 and 23.4
+(`signoff sim signoff/readout.toml noise`, extracted), and one nominal run of the trim bench at tt
+read 45.9, 49.4 and 53.7 uV (offset_27c, offset_temp, offset_temp_large). The noise bench now
+prints TRIMB - TRIMA (trim_diff_mv) at every corner.

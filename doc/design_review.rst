@@ -210,8 +210,14 @@ closed channel, its benches and its CI run.
      - The trim DAC's standing current flows in the first-stage sinks, so the loads no longer
        match the second stage and the untrimmed channel carries a systematic offset.
      - costs margin
-     - Take the standing current off the first-stage sinks, print TRIMB - TRIMA at every corner.
-     - not built, listed in signoff/pending
+     - The first-stage sinks drop from 21 to 20 units a side, so the DAC's standing current takes
+       the unit's place and the loads carry 5.1 to 6.9 uA against the second stage's 7.5; the
+       reset Miller capacitor grows from 10 to 12 units to keep the reset follower at 45 degrees
+       at ss_cold.
+     - `make sysoffset` (own offset at the middle codes 18.0 to 31.8 uV over three corners and
+       -40 to 85 C, 64.9 to 91.7 before; TRIMB - TRIMA 8.8 to 25.5 mV); the noise bench prints
+       trim_diff_mv at every corner, and the field bench's offset_codes in the CI run (README,
+       "Results"); design notes, "Trim DAC's standing current in the first-stage sinks (R27)"
    * - R28
      - DUMP and CHOP moved on the same CLK edge at which the ADC's sample ended, so only gate
        delays kept the held output still while the top plates opened.

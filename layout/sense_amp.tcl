@@ -593,12 +593,13 @@ proc draw_tia {} {
     array unset ::tia_spine
 
     # Place the sinks in five rows mirrored about the axis, dummies at the ends, the bias diode
-    # and spare dummies in the middle
+    # and spare dummies in the middle: 20 units a side, since the trim DAC's standing current
+    # takes the rest of the load current (R27)
     set floor 0.0
     set sink {nfet_01v8 3 20}
     set a 0
     set b 0
-    foreach middle {D A MND B D} row {0 1 2 3 4} {
+    foreach middle {D D MND D D} row {0 1 2 3 4} {
         set entries {}
         for {set col 0} {$col < 11} {incr col} {
             if {$col == 0 || $col == 10} {
@@ -775,7 +776,7 @@ proc draw_tia_caps {floor} {
     set pitch [expr {$unit + 1.86 + 3.0}]
     set x0 [expr {$right_x + 3.0 + $unit / 2.0 + 0.93}]
     set y [expr {$low + $unit + 1.0}]
-    foreach name {cc0 cc1 cr0 cr1 cr2 cr3 cr4} column {0 1 2 3 4 5 6} {
+    foreach name {cc0 cc1 cr0 cr1 cr2 cr3 cr4 cr5} column {0 1 2 3 4 5 6 7} {
         set x [expr {$x0 + $column * $pitch}]
         set cap [mim_column $name $unit 2 $x $y]
         set bottom_net [expr {[string match cc* $name] ? "OUT" : "NR"}]

@@ -108,15 +108,15 @@ C {devices/lab_pin.sym} 3280 0 0 0 {name=l46 lab=NB}
 C {devices/lab_pin.sym} 3320 30 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 3320 0 0 0 {name=l48 lab=VSS}
 T {sink diode, one sink unit} 3340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MSA[20:0] L=20 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MSA[19:0] L=20 W=3 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l49 lab=TRIMA}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l50 lab=NB}
 C {devices/lab_pin.sym} 3620 30 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 3620 0 0 0 {name=l52 lab=VSS}
-T {sinks carry 52.5 of the 60 uA a side past the loads, since load flicker scales with load current, 20 um long for their own flicker} 3640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 0 0 0 {name=MSB[20:0] L=20 W=3 nf=1 mult=1
+T {sinks carry 50 of the 60 uA a side past the loads, since load flicker scales with load current, 20 um long for their own flicker; the trim DAC takes the rest at the middle code, so the loads carry 5.1 to 6.9 uA over the corners, near the second stage density of 7.5 (R27)} 3640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 0 0 0 {name=MSB[19:0] L=20 W=3 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -30 0 0 {name=l53 lab=TRIMB}
@@ -132,10 +132,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CC[3:0] model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 300 170 0 0 {name=l60 lab=NZ}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l61 lab=OUT}
 T {Miller cap} 340 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CR[9:0] model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CR[11:0] model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l62 lab=NZ}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l63 lab=NR}
-T {reset Miller cap, switched in while RST is high to slow the follower below the plate pole; 10 units hold 45 deg with the trim DAC's wiring on TRIMA and TRIMB} 640 140 0 0 0.2 0.2 {}
+T {reset Miller cap, switched in while RST is high to slow the follower below the plate pole; 12 units hold 45 deg at ss_cold with the trim DAC's wiring on TRIMA and TRIMB and the loads at their full current (R27)} 640 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MS L=0.15 W=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
