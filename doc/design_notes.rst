@@ -621,6 +621,13 @@ every corner (-254, -223 and -293 at tt, ss_cold and ff_hot), with the output do
 ff_hot, runs of 6725951, whose decks are the same). The overload with the other sign is not run. Not fixed: the repair moves the tia's output level or its
 second stage's headroom, and every extracted row must then be read again.
 
+For scale, the second stage's device reads a saturation voltage of 137, 109 and 160 mV at tt,
+ss_cold and ff_hot (schematic operating points of the tia after R27, OUT at VCM), so the lowest
+outputs of the full-scale step lie 65, 104 and 31 mV above it; the step's gain at tt and ss_cold
+(251.0 and 218.75 codes for 6.4 kV/m) is within 0.2 and 0.6 % of the +-6.4 kV/m step's (251.5 and
+220, CI run of 549d9a7). The margin that the plan's 250 mV gives is what is missing, most at
+ff_hot; the row stays open against that design point.
+
 Two faults of the cases' own script were met on these runs: it judged the overload's distance from
 the range's end, 5.7e-14 codes from the decoder's weighted sum, as not zero, and it took signoff
 sim's error exit for a failed run where the field_tt row (at most 5 %) was judged at ss_cold. It

@@ -93,8 +93,13 @@ The overload (-6.4, then +25.6, then -6.4 kV/m) clipped at 511 and read the same
 after it at every corner (-254 at tt, -223 at ss_cold, -293 at ff_hot), with the output down to
 158.66, 175.10 and 143.43 mV while it lasted (run of 549d9a7 at tt, of 6725951 with the same
 decks at ss_cold and ff_hot); the other sign is not run. The
-channel's start from a supply ramp has not been run to its end, and R27 (the trim DAC's standing
-current) is not built. All three stay in `signoff/pending`.
+channel's start from a supply ramp has not been run to its end. Both stay in `signoff/pending`.
+
+R27 is built: the first-stage sinks are 20 units a side, so the trim DAC's standing current no
+longer comes out of the loads, and the reset Miller capacitor is 12 units. The amplifier's own
+offset at the middle trim codes is 18.0 to 31.8 uV at three corners and -40, 27 and 85 C, against
+64.9 to 91.7 uV before, and TRIMB - TRIMA 8.8 to 25.5 mV (`make sysoffset`, extracted leaves; the
+noise bench prints TRIMB - TRIMA as trim_diff_mv).
 
 The four planted faults of the channel's configuration were caught in the CI run (wide_reset_switch
 by dcpath_corner, lost_slot and chop_with_sample by logic_bench, short_msb by model_inl), and the
@@ -161,6 +166,7 @@ that every failing item is listed in `signoff/pending`.
 | `make trim-channel-ngspice` | runs the same trim program on the transistors in ngspice at typical from the schematics (`trim/channel.toml`), each reading a whole-channel transient of three discarded conversions and a fourth that is read, with resolved comparator decisions, the planted offsets applied as the field electrode's voltage during each amplifier's readings; up to seven readings at once: the zero, the two gain readings and both trims' end codes, then the three codes around each line's crossing, and more rounds only where a trim bows (about 75 minutes a round); finished readings are kept by their deck in `build/trim_channel_cache` |
 | `make field-range` | runs the whole channel outside CI (`benches/channel_cases.toml`, `tools/cases.tcl`, seven at once, extracted leaves): the field bench stepping from -12.8 to +12.8 kV/m and the overload bench (-6.4 kV/m, then +25.6 kV/m beyond full scale, then -6.4 again) at three corners, with the other sign at tt, and prints each case's figures and judgement into `build/cases/field-range/summary.txt` |
 | `make channel-start` | starts the whole channel from a supply ramp at three corners and converts a constant field six times (`benches/channel_start.spice`), and prints the codes, the first settled conversion and the sense nodes' settling against half an LSB at a plate into `build/cases/channel-start/summary.txt` |
+| `make sysoffset` | reads the sense amplifier's own systematic offset at the middle trim codes (the mean of the plate offsets at codes 64 and 63 in reset) and TRIMB - TRIMA at three corners and -40, 27 and 85 C (`benches/sysoffset.spice`, extracted leaves, under a minute) |
 | `make datasheet` | writes the datasheet's table from the last sign-off run's values |
 | `make flow` | runs the controller through the kit's stock OpenROAD flow in `build/flow` (about 2 minutes on 2 cores) and prints its worst setup slack at the slow corner, its worst hold slack and its routing and antenna violations |
 
