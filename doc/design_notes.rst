@@ -618,7 +618,9 @@ bench (-6.4, then +25.6, then -6.4 kV/m) clipped at 511 and read the same code b
 every corner (-254, -223 and -293 at tt, ss_cold and ff_hot), with the output down to 158.66,
 175.10 and 143.43 mV during the overload, so the channel recovers within the next conversion
 (run of 549d9a7 at tt; `signoff sim benches/channel_cases.toml overload --corner ss_cold`, and
-ff_hot, runs of 6725951, whose decks are the same). The overload with the other sign is not run. Not fixed: the repair moves the tia's output level or its
+ff_hot, runs of 6725951, whose decks are the same). The overload with the other sign (+6.4, then
+-25.6, then +6.4 kV/m; `tclsh tools/cases.tcl field-range 1 overload_negative_tt`, tree of 9d9db7a)
+clipped at -512 and read 248 before and after it, with the outputs between 315.16 and 474.95 mV. Not fixed: the repair moves the tia's output level or its
 second stage's headroom, and every extracted row must then be read again.
 
 For scale, the second stage's device reads a saturation voltage of 137, 109 and 160 mV at tt,
@@ -726,6 +728,11 @@ trim sweep operating points at ss_cold falling back to gmin stepping, and 11,535
   the header sets only the supply and temperature.
 - xtrtol = 7 on the field deck stopped with a time reversal in d_cosim at the first SAR decision
   (92.19 us): ngspice backed up behind time that Icarus had already simulated. It is not used.
+  With every decision resolved, xtrtol = 2 and 3 ran the field deck at tt to its end but with 104
+  and 52 time reversals in d_cosim from 28.1 us on (`signoff sim` of the field deck with the option
+  added, tree of 40f531b, extracted leaves), which void a run; at 3 the run took about 31 minutes
+  against 40 for the deck as it is, beside six other runs, and read 249 and -253 against 249 and
+  -254. Not used.
 - A largest step of 200 ns instead of 50 ns outside the comparator windows gave the field bench the
   same codes and figures at tt (248 and -255, dc_diff_mv within 0.1%) in 13% less time. The field
   deck uses it. The inject deck then read the same codes at 200 ns as at 50 ns at tt (271 and -278,

@@ -235,7 +235,9 @@ closed channel, its benches and its CI run.
        from -12.8 to +12.8 kV/m and benches/overload.spice). The step read out_min_mv 202.35 at
        tt (run of 0a9fa5e), 212.58 at ss_cold and 191.05 at ff_hot (runs of 549d9a7), under the
        tia's 250 mV design point; the overload clipped at 511 and read the same code before and
-       after it at every corner (runs of 549d9a7 and 6725951). The headroom is not repaired.
+       after it at every corner (runs of 549d9a7 and 6725951), and the other sign at tt clipped at
+       -512 and read 248 before and after it (tree of 9d9db7a). These runs are of the tia before
+       R27. The headroom is not repaired.
    * - R30
      - The start-up bench starts the sense amplifiers alone, so the demodulator's and the ADC's own
        start-up from a supply ramp is not simulated.

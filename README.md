@@ -92,8 +92,9 @@ of 549d9a7): under the tia's 250 mV design point at every corner, so R29's headr
 The overload (-6.4, then +25.6, then -6.4 kV/m) clipped at 511 and read the same code before and
 after it at every corner (-254 at tt, -223 at ss_cold, -293 at ff_hot), with the output down to
 158.66, 175.10 and 143.43 mV while it lasted (run of 549d9a7 at tt, of 6725951 with the same
-decks at ss_cold and ff_hot); the other sign is not run. The
-channel's start from a supply ramp has not been run to its end. Both stay in `signoff/pending`.
+decks at ss_cold and ff_hot); the other sign at tt clipped at -512 and read 248 before and after
+it (tree of 9d9db7a). These R29 runs are of the tia before R27 below, and were not run again
+after it. The channel's start from a supply ramp has not been run to its end. Both stay in `signoff/pending`.
 
 R27 is built: the first-stage sinks are 20 units a side, so the trim DAC's standing current no
 longer comes out of the loads, and the reset Miller capacitor is 12 units. The amplifier's own
