@@ -644,6 +644,16 @@ difference and made a scalar, so any start whose codes were negative would have 
 now fills the codes' vector by index. The three stopped runs of `make channel-start` had the old
 deck; the overload runs above did not use compose for their codes.
 
+The whole channel's start from a supply ramp (R30) then ran to its end at the three corners
+(`make channel-start`, tree of 40f531b, with R27's tia, extracted leaves; about 115 minutes a
+corner with up to seven runs on the machine). Each corner read the same code at all six
+conversions of +6.4 kV/m (249 at tt, 218 at ss_cold, 286 at ff_hot), so the first conversion after
+RST_N is already settled, and both sense nodes were within 0.1, 0.3 and 1.3 uV at the sixth DEMOD
+rise of their level at the seventh, and within 25 uV (half an LSB at a plate) from the first DEMOD
+rise after reset, 13.3 us after RST_N, the earliest instant that the deck reads. The right
+codes at ss_cold show that the demodulator, whose CMFB was once seen latched at VDD there, came up
+working; its CMFB node itself was not read.
+
 Held output moving as the sample ended
 --------------------------------------
 

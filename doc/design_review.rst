@@ -237,15 +237,18 @@ closed channel, its benches and its CI run.
        tia's 250 mV design point; the overload clipped at 511 and read the same code before and
        after it at every corner (runs of 549d9a7 and 6725951), and the other sign at tt clipped at
        -512 and read 248 before and after it (tree of 9d9db7a). These runs are of the tia before
-       R27. The headroom is not repaired.
+       R27; after it, at tt, the step read out_min_mv 202.25 and the overload clipped and
+       returned to -253 (tree of 40f531b). The headroom is not repaired.
    * - R30
      - The start-up bench starts the sense amplifiers alone, so the demodulator's and the ADC's own
        start-up from a supply ramp is not simulated.
      - costs margin
      - Start the whole channel from a supply ramp at every corner and settle to a fraction of an
        LSB.
-     - built outside CI as `make channel-start` (benches/channel_start.spice at three corners), not
-       yet run to its end; listed in signoff/pending
+     - `make channel-start` outside CI (benches/channel_start.spice at three corners, tree of
+       40f531b, extracted leaves): the same code from the first conversion on (249, 218 and 286
+       at tt, ss_cold and ff_hot), and both plates within 25 uV of their final level from the
+       first DEMOD rise after reset, 13.3 us after RST_N
    * - R31
      - CI took 6710 to 7624 s on 8 cores against the 7200 s landing limit, most of it in the trim
        command bench (401 core-minutes) and the two whole-channel transients.

@@ -93,8 +93,16 @@ The overload (-6.4, then +25.6, then -6.4 kV/m) clipped at 511 and read the same
 after it at every corner (-254 at tt, -223 at ss_cold, -293 at ff_hot), with the output down to
 158.66, 175.10 and 143.43 mV while it lasted (run of 549d9a7 at tt, of 6725951 with the same
 decks at ss_cold and ff_hot); the other sign at tt clipped at -512 and read 248 before and after
-it (tree of 9d9db7a). These R29 runs are of the tia before R27 below, and were not run again
-after it. The channel's start from a supply ramp has not been run to its end. Both stay in `signoff/pending`.
+it (tree of 9d9db7a). These runs are of the tia before R27 below. After it, at tt only, the
+full-scale step read -505 and 499 with the lowest output at 202.25 mV, and the overload clipped at
+511 and read -253 before and after it, the output down to 158.62 mV (`tclsh tools/cases.tcl
+field-range 2 step_tt overload_tt`, tree of 40f531b); ss_cold and ff_hot were not run again. R29
+stays in `signoff/pending`.
+
+The whole channel's start from a supply ramp (R30; `make channel-start`, tree of 40f531b, extracted
+leaves) read the same code at all six conversions of +6.4 kV/m at every corner (249 at tt, 218 at
+ss_cold, 286 at ff_hot), with both sense nodes within 25 uV of their final level from the first
+DEMOD rise after reset, 13.3 us after RST_N.
 
 R27 is built: the first-stage sinks are 20 units a side, so the trim DAC's standing current no
 longer comes out of the loads, and the reset Miller capacitor is 12 units. The amplifier's own
