@@ -87,7 +87,7 @@ netlist column says where each figure comes from: extracted means that the sense
 leaves (tia, trim_dac, inject) and the bias block are simulated from their extracted layouts
 (capacitance only); schematic means that some block of the bench, such as the demodulator or the
 ADC, is a schematic; model means the real-number model. The table below was written from the
-clean-clone CI run of revision 549d9a7, in which every conversion's comparator decisions were
+clean-clone CI run of revision 49a0d02, in which every conversion's comparator decisions were
 resolved by fine time steps and every deck ran at its corner's own supply (1.7 V at ss_cold, 1.9 V
 at ff_hot).
 

@@ -743,6 +743,9 @@ trim sweep operating points at ss_cold falling back to gmin stepping, and 11,535
   added, tree of 40f531b, extracted leaves), which void a run; at 3 the run took about 31 minutes
   against 40 for the deck as it is, beside six other runs, and read 249 and -253 against 249 and
   -254. Not used.
+- The clean-clone CI run of 49a0d02, with nothing else on the machine, took 4571 s and 485.6
+  core-minutes; its field and inject runs took 41.9 and 42.8 minutes at the longest, against 63
+  to 68 in the run of 549d9a7, whose last 20 minutes three runs outside CI shared.
 - A largest step of 200 ns instead of 50 ns outside the comparator windows gave the field bench the
   same codes and figures at tt (248 and -255, dc_diff_mv within 0.1%) in 13% less time. The field
   deck uses it. The inject deck then read the same codes at 200 ns as at 50 ns at tt (271 and -278,

@@ -203,8 +203,8 @@ closed channel, its benches and its CI run.
      - Every bench that converts includes fine steps over each comparator evaluation, generated
        by tools/comparator_steps.tcl. The circuit is unchanged.
      - adc bench at three corners with two mismatch samples each (wrong_decisions,
-       nonmonotone_steps and windows_missed all 0), field and inject re-read (CI runs of 0b1b51f
-       and 549d9a7);
+       nonmonotone_steps and windows_missed all 0), field and inject re-read (CI runs of 0b1b51f,
+       549d9a7 and 49a0d02);
        +-50 and +-200 V/m at tt (README, "Results")
    * - R27
      - The trim DAC's standing current flows in the first-stage sinks, so the loads no longer
@@ -216,15 +216,16 @@ closed channel, its benches and its CI run.
        at ss_cold.
      - `make sysoffset` (own offset at the middle codes 18.0 to 31.8 uV over three corners and
        -40 to 85 C, 64.9 to 91.7 before; TRIMB - TRIMA 8.8 to 25.5 mV); the noise bench prints
-       trim_diff_mv at every corner, and the field bench's offset_codes in the CI run (README,
-       "Results"); design notes, "Trim DAC's standing current in the first-stage sinks (R27)"
+       trim_diff_mv at every corner (8.8 to 25.5 mV), and the field bench's offset_codes fell
+       from -3.5, -3 and -5 to -2.5, -2 and -3 codes at tt, ss_cold and ff_hot (CI run of
+       49a0d02); design notes, "Trim DAC's standing current in the first-stage sinks (R27)"
    * - R28
      - DUMP and CHOP moved on the same CLK edge at which the ADC's sample ended, so only gate
        delays kept the held output still while the top plates opened.
      - costs margin
      - DUMP and CHOP move one CLK after SAMPLE falls, inside the guard.
-     - logic bench (order check) and planted fault chop_with_sample (CI runs of 0b1b51f and
-       549d9a7)
+     - logic bench (order check) and planted fault chop_with_sample (CI runs of 0b1b51f, 549d9a7
+       and 49a0d02)
    * - R29
      - A field step from -FS to +FS lowers each amplifier's output by about 89 mV, to about 0.19 V
        with the modulation, so the second stage has no margin at full scale.
@@ -257,5 +258,5 @@ closed channel, its benches and its CI run.
        of the line through its range's readings, the trim sweep is one DC sweep, the inject deck
        steps at 200 ns at most outside the comparator windows, the whole-channel rows start first,
        and signoff/sense_amp.toml runs beside the channel's configuration. Nothing is eased.
-     - README table of runs, minutes and core-minutes from the CI run of 549d9a7 (5766 s, 649
+     - README table of runs, minutes and core-minutes from the CI run of 49a0d02 (4571 s, 485.6
        core-minutes, not yet the 30-minute aim; listed in signoff/pending)

@@ -26,7 +26,7 @@ input voltage over temperature and process.
 The channel's rows are judged by `signoff run signoff/readout.toml`, which simulates the tia, the
 trim DAC, inject and the bias block from their extracted layouts (capacitance only) and the
 demodulator and ADC from their schematics. The figures below come from the clean-clone CI run of
-revision 549d9a7 (`bash .ci/run`, both configurations), except the rows that name another run. In
+revision 49a0d02 (`bash .ci/run`, both configurations), except the rows that name another run. In
 that run every conversion's comparator decisions were resolved by fine time steps, and every deck
 ran at its corner's own supply (1.7 V at ss_cold, 1.9 V at ff_hot). E marks every drawn leaf
 extracted, S schematics, M the real-number model (its parameters from block runs at the corner).
@@ -34,35 +34,35 @@ Rows with mismatch give the worst of all their samples. Open items are listed in
 
 | row | limit | tt | ss_cold | ff_hot | netlist and run |
 |---|---|---|---|---|---|
-| offset after trim at 27 C | <= 150 uV | 69.9 | 67.4 | 67.9 | E, 12 samples a corner, CI run |
-| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 99.0 | 93.8 | 90.1 | E, 12 samples a corner, CI run |
+| offset after trim at 27 C | <= 150 uV | 69.5 | 67.9 | 69.6 | E, 12 samples a corner, CI run |
+| offset at -40 and 85 C, 27 C code kept | <= 400 uV (250 stretch) | 80.6 | 91.7 | 75.2 | E, 12 samples a corner, CI run |
 | the same, 5 mV in series with one input (recorded) | | 101.6 | 149.1 | 106.3 | E, CI run of revision 259ba51, before the tia's reset Miller capacitor and SENS tracks changed |
-| trim reach below the middle | <= -6 mV | -7.36 | -7.22 | -7.44 | E, 6 samples a corner, CI run |
-| trim reach above the middle | >= 6 mV | 7.24 | 7.11 | 7.32 | E, same runs |
-| largest trim step | <= 0.2 mV | 0.155 | 0.152 | 0.156 | E, same runs |
-| smallest trim step | >= 0 mV | 0.104 | 0.102 | 0.106 | E, same runs |
+| trim reach below the middle | <= -6 mV | -7.09 | -6.96 | -7.17 | E, 6 samples a corner, CI run |
+| trim reach above the middle | >= 6 mV | 6.96 | 6.84 | 7.04 | E, same runs |
+| largest trim step | <= 0.2 mV | 0.156 | 0.154 | 0.157 | E, same runs |
+| smallest trim step | >= 0 mV | 0.103 | 0.101 | 0.104 | E, same runs |
 | largest trim step, sense amplifier alone, no mismatch | <= 0.2 mV | 0.134 | 0.132 | 0.135 | E, CI run of signoff/sense_amp.toml |
-| input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 20.7 | 18.0 | 22.7 | E, CI run |
-| sense loop phase margin | >= 55 deg | 89.9 | 92.5 | 88.3 | E, with the demodulator's schematic as its load (so signoff names it schematic), CI run |
-| reset loop phase margin (printed) | 45 deg | 62.8 | 48.3 | 55.6 | E, `signoff sim signoff/readout.toml loop --corner tt,ss_cold,ff_hot` with the reset Miller capacitor at 10 units; ss_cold and ff_hot read the same at their own supply (`signoff sim signoff/readout.toml loop --corner ss_cold,ff_hot` on the tree of 3e99377) |
-| DC path corner | <= 50 Hz | 0.076 | 0.0025 | 32.3 | E, CI run |
+| input noise at 15 kHz | <= 30 nV/rtHz (15 stretch) | 21.4 | 18.7 | 23.4 | E, CI run |
+| sense loop phase margin | >= 55 deg | 90.2 | 93.0 | 88.6 | E, with the demodulator's schematic as its load (so signoff names it schematic), CI run |
+| reset loop phase margin (printed) | 45 deg | 65.3 | 45.3 | 63.1 | E, CI run, with the reset Miller capacitor at 12 units (R27) |
+| DC path corner | <= 50 Hz | 0.076 | 0.0025 | 32.2 | E, CI run |
 | start-up after reset | <= 200 us | 0.0001 | 0.0001 | 0.0001 | E with S, CI run: the nodes are within 1 mV at the release, since the trim bias settles during reset |
 | integrator loop phase margin | >= 55 deg | 67.3 | 68.1 | 66.0 | S, CI run |
 | demodulator held offset (the project's own row) | <= 1 LSB | 0.24 | 0.34 | 0.27 | S, 6 samples a corner, CI run |
 | ADC wrong conversions near zero and after +-200 LSB (the project's own row) | 0 | 0 | 0 | 0 | S, 2 samples a corner, 37 conversions each, CI run |
 | ADC steps down in a quarter-LSB sweep (the project's own row) | 0 | 0 | 0 | 0 | S, same runs |
-| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 1.76 | 14.1 | 12.9 | E with S, codes 248 / -255, 217 / -223 and 284 / -294, CI run |
-| field offset at the middle trim codes (printed) | | -3.5 | -3 | -5 | E with S, same runs, in codes |
+| field gain error (+-6.4 kV/m) | <= 5 % at tt, <= 20 % | 1.76 | 14.1 | 12.9 | E with S, codes 249 / -254, 218 / -222 and 286 / -292, CI run |
+| field offset at the middle trim codes (printed) | | -2.5 | -2 | -3 | E with S, same runs, in codes |
 | supply current, converting | <= 0.75 mA | 0.471 | 0.459 | 0.479 | E with S, same runs (the row judges tt) |
-| injection gain | 65 to 200 LSB/fC | 137.25 | 138.5 | 136.5 | E with S, CI run |
-| model: injection gain | recorded; within 2 % of the transistors' | 136.25 | 136.75 | 135.25 | M, CI run |
-| model: INL over 17 injection levels | <= 2 LSB | 0.43 | 0.49 | 0.46 | M, CI run |
-| model: field resolution in 100 Hz (an estimate from .noise) | recorded | 3.91 | 3.78 | 4.00 | M, CI run |
+| injection gain | 65 to 200 LSB/fC | 137.25 | 138.25 | 136.5 | E with S, CI run |
+| model: injection gain | recorded; within 2 % of the transistors' | 136.5 | 137 | 135.25 | M, CI run |
+| model: INL over 17 injection levels | <= 2 LSB | 0.49 | 0.50 | 0.47 | M, CI run |
+| model: field resolution in 100 Hz (an estimate from .noise) | recorded | 3.97 | 3.87 | 4.13 | M, CI run |
 | model: ADC DNL with the kit's MIM mismatch | recorded | 0.084 | | | M, 8 samples at tt, CI run |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model at nominal values in Icarus, CI run |
 | setup and hold slack, routing violations | >= 0 ns, >= 0 ns, 0 | 9.385, 0.155, 0 | | | stock OpenROAD flow, slow and fast Liberty, CI run |
 
-The model's gain is within 0.73 % (tt), 1.26 % (ss_cold) and 0.92 % (ff_hot) of the transistors'
+The model's gain is within 0.55 % (tt), 0.90 % (ss_cold) and 0.92 % (ff_hot) of the transistors'
 injection gain in the rows above. Small fields at tt read exactly on either side of the channel's
 offset of -3.5 codes: +-200 V/m as 5 and -11 codes, +-50 V/m as -1 and -5 (`signoff sim
 signoff/readout.toml field --corner tt --at field=200`, and `field=50`, run of the tree that became
@@ -116,39 +116,38 @@ layout fault of signoff/sense_amp.toml by its LVS. Both configurations ended SIG
 
 ### Run time
 
-The CI run of revision 549d9a7 took 5766 s (96 minutes) on 8 cores, against the 30-minute aim:
-the channel's configuration on 7 cores, with signoff/sense_amp.toml beside it on one. The table is
-`make minutes` on that run's folders: each bench's runs, its longest run and its core-minutes (the
-sum of its runs' minutes, with 7 or 8 runs sharing the machine). In its last 20 minutes (the adc
-bench, the trim sweeps, the model and the faults) three whole-channel runs of `make field-range`
-shared the machine at the lowest priority. On 2 cores the same work would take up to about five
-and a half hours.
+The CI run of revision 49a0d02 took 4571 s (76 minutes) on 8 cores, against the 30-minute aim:
+the channel's configuration on 7 cores, with signoff/sense_amp.toml beside it on one, and nothing
+else on the machine. The table is `make minutes` on that run's folders: each bench's runs, its
+longest run and its core-minutes (the sum of its runs' minutes, with 7 or 8 runs sharing the
+machine). On 2 cores the same work would take about four hours.
 
 | configuration | bench | runs | longest run, minutes | core-minutes |
 |---|---|---|---|---|
-| readout | inject | 3 | 67.6 | 194.9 |
-| readout | field | 3 | 66.3 | 193.9 |
-| readout | trim | 39 | 12.0 | 103.0 |
-| readout | trimsweep | 18 | 6.2 | 45.8 |
-| readout | adc | 6 | 7.0 | 41.6 |
-| readout | model | 11 | 2.3 | 12.7 |
-| readout | startup | 3 | 3.1 | 5.2 |
-| readout | demodoff | 18 | 0.2 | 3.7 |
-| readout | flow | 1 | 1.4 | 1.4 |
-| readout | loop | 3 | 0.3 | 0.6 |
-| readout | noise | 3 | 0.2 | 0.3 |
+| readout | inject | 3 | 42.8 | 124.8 |
+| readout | field | 3 | 41.9 | 119.8 |
+| readout | trim | 39 | 4.3 | 80.7 |
+| readout | adc | 6 | 10.1 | 59.7 |
+| readout | trimsweep | 18 | 7.9 | 54.9 |
+| readout | model | 11 | 2.8 | 15.1 |
+| readout | demodoff | 18 | 0.4 | 6.1 |
+| readout | startup | 3 | 2.5 | 4.6 |
+| readout | flow | 1 | 2.0 | 2.0 |
+| readout | loop | 3 | 0.3 | 0.8 |
+| readout | noise | 3 | 0.2 | 0.5 |
 | readout | dcpath | 3 | 0.1 | 0.2 |
 | readout | intloop | 3 | 0.0 | 0.1 |
 | readout | logic | 1 | 0.0 | 0.0 |
-| sense_amp | trimsweep | 3 | 22.2 | 45.4 |
-| all | | | | 649.0 |
+| sense_amp | trimsweep | 3 | 7.5 | 16.4 |
+| all | | | | 485.6 |
 
-The field and inject runs start first and hold six of the seven slots for 63 to 68 minutes, and
-set the run's length. Their longest runs took 44 and 47 minutes in the CI run of 0b1b51f (5925 s),
-with the field deck and the circuits unchanged since; the cause of the difference was not traced.
-That run's trim command bench took 157 core-minutes against 103 here with the lockstep search by the
-line's crossing. The trim command bench took 401 core-minutes before the lockstep search. The
-design notes ("CI time") give what was tried on the whole-channel transients.
+The field and inject runs start first and hold six of the seven slots for 42 to 43 minutes, and
+set the run's length. In the CI run of 549d9a7 (5766 s, 649.0 core-minutes) the same decks' runs
+took 63 to 68 minutes, when three whole-channel runs outside CI had shared its last 20 minutes and
+the run before it had been stopped with three such runs beside it; in the CI run of 0b1b51f they
+took 44 and 47. The trim command bench took 401 core-minutes before the lockstep search, 157 with
+it and 81 to 103 with the search by the line's crossing. The design notes ("CI time") give what
+was tried on the whole-channel transients.
 
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`, the failures met
 on the way, with their causes and fixes, in `doc/design_notes.rst`, and the user guide is
