@@ -822,4 +822,6 @@ Miller capacitor at 12 units instead of 10, one more column in the drawing (DRC 
 before. The input noise rose by 0.7 nV/rtHz with the loads' flicker, to 21.4, 18.7 and 23.4
 (`signoff sim signoff/readout.toml noise`, extracted), and one nominal run of the trim bench at tt
 read 45.9, 49.4 and 53.7 uV (offset_27c, offset_temp, offset_temp_large). The noise bench now
-prints TRIMB - TRIMA (trim_diff_mv) at every corner.
+prints TRIMB - TRIMA (trim_diff_mv) at every corner. The sysoffset deck's control block is tested on a stand-in plate
+(tests/cases/sysoffset_plate.spice) with known offsets of both signs, and a stand-in without the
+load nodes must fail; the noise bench's new line has no stand-in test.

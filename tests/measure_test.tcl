@@ -223,6 +223,17 @@ expect_error "sweep without the trim DAC's nets fails" { figure [measure trimswe
 puts "trimsweep: trim bit stuck low"
 expect_error "sweep whose codes miss the amplifier fails" { figure [measure trimsweep $trim {stuck_bit 6}] step_min_mv }
 
+puts "sysoffset: own offset and half step from the plate at codes 64 and 63"
+set run [attempt sysoffset {sysoffset_plate.spice}]
+expect "own offset, the two codes' mean" { figure $run sys_offset_uv } 20 1e-6
+expect "half step, half the two codes' difference" { figure $run half_step_uv } 65 1e-6
+expect "load nodes' difference" { figure $run trim_diff_mv } 13 1e-6
+set run [attempt sysoffset {sysoffset_plate.spice} {sys_uv -30 half_uv -60 trim_diff_mv -7}]
+expect "negative own offset keeps its sign" { figure $run sys_offset_uv } -30 1e-6
+expect "falling trim keeps the half step's sign" { figure $run half_step_uv } -60 1e-6
+expect "negative load difference keeps its sign" { figure $run trim_diff_mv } -7 1e-6
+expect_error "stand-in without the load nodes fails" { figure [measure sysoffset {sysoffset_no_loads.spice}] trim_diff_mv }
+
 check_loops "two poles, normal above reset" {gain 1000 poles {100 3e5}} {gain 300 poles {100 1e5}}
 check_loops "third pole, negative margin" {gain 1000 poles {100 1e4 1e4}} {gain 100 poles {100 3e5}}
 check_loops "three crossings, lower margin at the first, then at the last" \
