@@ -239,7 +239,8 @@ closed channel, its benches and its CI run.
        after it at every corner (runs of 549d9a7 and 6725951), and the other sign at tt clipped at
        -512 and read 248 before and after it (tree of 9d9db7a). These runs are of the tia before
        R27; after it, at tt, the step read out_min_mv 202.25 and the overload clipped and
-       returned to -253 (tree of 40f531b). The headroom is not repaired.
+       returned to -253, and the step read out_min_mv 212.53 at ss_cold and 190.89 at ff_hot
+       (tree of 40f531b). The headroom is not repaired.
    * - R30
      - The start-up bench starts the sense amplifiers alone, so the demodulator's and the ADC's own
        start-up from a supply ramp is not simulated.

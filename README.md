@@ -96,7 +96,9 @@ decks at ss_cold and ff_hot); the other sign at tt clipped at -512 and read 248 
 it (tree of 9d9db7a). These runs are of the tia before R27 below. After it, at tt only, the
 full-scale step read -505 and 499 with the lowest output at 202.25 mV, and the overload clipped at
 511 and read -253 before and after it, the output down to 158.62 mV (`tclsh tools/cases.tcl
-field-range 2 step_tt overload_tt`, tree of 40f531b); ss_cold and ff_hot were not run again. R29
+field-range 2 step_tt overload_tt`, tree of 40f531b); the step at ss_cold read -441 and 434 with
+212.53 mV, and at ff_hot -512 and 511 (clipped) with 190.89 mV (same tree); the overloads at
+ss_cold and ff_hot were not run to their end after R27. R29
 stays in `signoff/pending`.
 
 The whole channel's start from a supply ramp (R30; `make channel-start`, tree of 40f531b, extracted
