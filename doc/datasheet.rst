@@ -5,8 +5,11 @@ tolfield-readout is the readout IP of an electrostatic field-meter chip, on SKY1
 resonant MEMS shutter modulates the capacitance between the field and two sense plates in antiphase
 at 15 kHz. Two matched sense amplifiers hold the plates at a virtual ground of 0.3 V, an
 integrate-and-dump demodulator adds one half-period and subtracts the other, and a 10-bit SAR ADC
-gives you one two's-complement code a shutter period. One code is 50 uV at a plate, or 25 V/m across
-the 2 um shutter gap, so full scale is +-12.8 kV/m.
+gives you one two's-complement code a shutter period. At typical, and with a shutter that moves each
+plate's capacitance by 100 fF around its 200 fF, one code is 50 uV at a plate, or 25 V/m across the
+2 um shutter gap, so full scale is +-12.8 kV/m. The scale goes with the modulation's amplitude, and
+over the corners it moves by the field gain error in the table below; at ff_hot +-12.8 kV/m clips at
+-512 and 511.
 
 Any offset at a plate reads as a false field (150 uV reads as 75 V/m), so each amplifier has a 7-bit
 trim DAC into its first-stage load. The DAC's unit current follows the input pair's gm through a
@@ -74,7 +77,8 @@ Operating conditions
    * - shutter frequency
      - 15 kHz, at most 16 kHz (each half-period must last 60 CLK or more)
    * - source capacitance
-     - 4.2 pF from each plate to VSS, 200 fF of shutter rest capacitance
+     - 4.2 pF from each plate to VSS, 200 fF of shutter rest capacitance, 100 fF peak on each plate,
+       in antiphase, at the shutter frequency
    * - IBIAS, VCM, VREF
      - 5 uA, 0.3 V and 0.6 V from the tester or the chip's reference
 
