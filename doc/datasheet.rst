@@ -9,7 +9,7 @@ gives you one two's-complement code a shutter period. At typical, and with a shu
 plate's capacitance by 100 fF around its 200 fF, one code is 50 uV at a plate, or 25 V/m across the
 2 um shutter gap, so full scale is +-12.8 kV/m. The scale goes with the modulation's amplitude, and
 over the corners it moves by the field gain error in the table below; at ff_hot +-12.8 kV/m clips at
--512 and 511.
+-512 and 511 (``make field-range``, extracted leaves, tree of 40f531b).
 
 Any offset at a plate reads as a false field (150 uV reads as 75 V/m), so each amplifier has a 7-bit
 trim DAC into its first-stage load. The DAC's unit current follows the input pair's gm through a

@@ -8,10 +8,10 @@ virtual ground, an integrate-and-dump demodulator adds one half-period and subtr
 moves each plate's capacitance by 100 fF around its 200 fF, one code is 50 uV at a sense plate, or
 25 V/m across the 2 um shutter gap, so full scale is +-12.8 kV/m. The scale goes with the
 modulation's amplitude, and over the corners it moves by the field gain error in the table below; at
-ff_hot +-12.8 kV/m clips at -512 and 511. Any offset at a plate reads as a false field, so each
-amplifier has a 7-bit trim DAC whose unit current follows the input pair's gm (a replica pair driven
-by a fixed fraction of VREF), so that each trim code stays close to a fixed input voltage over
-temperature and process.
+ff_hot +-12.8 kV/m clips at -512 and 511 (`make field-range`, extracted leaves, tree of 40f531b).
+Any offset at a plate reads as a false field, so each amplifier has a 7-bit trim DAC whose unit
+current follows the input pair's gm (a replica pair driven by a fixed fraction of VREF), so that each
+trim code stays close to a fixed input voltage over temperature and process.
 
 ```
  shutter (bench)        sense_amp x2                       demod               sar_adc
